@@ -1,120 +1,88 @@
-* dac_mismatch: DAC unit currents steered one at a time into outputs held at 0.55 V
-.include cells/dac.spice
+* dac_mismatch: DAC unit currents at the operating point, outputs held at the first integrator's input level
+
+* The unit current does not depend on which switch carries it, so one operating point gives all
+* eight units without a transient: each unit's source line runs through its own 0 V probe into
+* its switch cell. The cells, the sinks and the bias bank are the chip's own.
 
 .param vsup={vdd}
-.param period=97.65625n
-.param first={10n + 5*period + 3n}
-.param edge=200p
 
 vdd vdd 0 {vsup}
 vss vss 0 0
 
-* bench reference current and consumer stand-ins (each consumer's own diode)
+* bias bank from the bench current, consumers as their own diodes
 iibias vdd ibias 10u
-ribias vdd ibias 100meg
+ribias vdd ibias 10meg
 xbias ibias vcm vocm1 vocm2 ib1 ib2 iref gate cas isink vdd vss bias
 xload1 ib1 ib1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xload2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xload3 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 
-* clock, rising at 10 ns + k period
-vclk clksrc 0 pulse(0 {vsup} 10n {edge} {edge} {period/2 - edge} {period})
+* clock held high through its driver resistance, so every master latch follows its select
+vclk clksrc 0 {vsup}
 rclk clksrc clk 100
 
-* Select pattern, changed 3 ns after a rising edge as the logic does: five clocks with all
-* units off, then unit 0 .. unit 7 alone for one clock each, then all units on.
-.param ton0={first + 1*period}
-.param ton1={first + 2*period}
-.param ton2={first + 3*period}
-.param ton3={first + 4*period}
-.param ton4={first + 5*period}
-.param ton5={first + 6*period}
-.param ton6={first + 7*period}
-.param ton7={first + 8*period}
-.param tall={first + 9*period}
-vsel0 sel0src 0 pwl(0 0 {ton0} 0 {ton0 + edge} {vsup} {ton0 + period} {vsup} {ton0 + period + edge} 0 {tall} 0 {tall + edge} {vsup})
-vsel1 sel1src 0 pwl(0 0 {ton1} 0 {ton1 + edge} {vsup} {ton1 + period} {vsup} {ton1 + period + edge} 0 {tall} 0 {tall + edge} {vsup})
-vsel2 sel2src 0 pwl(0 0 {ton2} 0 {ton2 + edge} {vsup} {ton2 + period} {vsup} {ton2 + period + edge} 0 {tall} 0 {tall + edge} {vsup})
-vsel3 sel3src 0 pwl(0 0 {ton3} 0 {ton3 + edge} {vsup} {ton3 + period} {vsup} {ton3 + period + edge} 0 {tall} 0 {tall + edge} {vsup})
-vsel4 sel4src 0 pwl(0 0 {ton4} 0 {ton4 + edge} {vsup} {ton4 + period} {vsup} {ton4 + period + edge} 0 {tall} 0 {tall + edge} {vsup})
-vsel5 sel5src 0 pwl(0 0 {ton5} 0 {ton5 + edge} {vsup} {ton5 + period} {vsup} {ton5 + period + edge} 0 {tall} 0 {tall + edge} {vsup})
-vsel6 sel6src 0 pwl(0 0 {ton6} 0 {ton6 + edge} {vsup} {ton6 + period} {vsup} {ton6 + period + edge} 0 {tall} 0 {tall + edge} {vsup})
-vsel7 sel7src 0 pwl(0 0 {ton7} 0 {ton7 + edge} {vsup})
-rsel0 sel0src sel0 1k
-rsel1 sel1src sel1 1k
-rsel2 sel2src sel2 1k
-rsel3 sel3src sel3 1k
-rsel4 sel4src sel4 1k
-rsel5 sel5src sel5 1k
-rsel6 sel6src sel6 1k
-rsel7 sel7src sel7 1k
+* select pattern of mid code; the slave latches hold either state, which no figure depends on
+vselhigh selhigh 0 {vsup}
+vsellow sellow 0 0
 
-xdac sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 clk idacp idacn gate cas isink vdd vss dac
+xarray src0 src1 src2 src3 src4 src5 src6 src7 gate cas vdd dac_array
 
-* outputs held at 0.55 V
+vprobe0 src0 cell0 0
+vprobe1 src1 cell1 0
+vprobe2 src2 cell2 0
+vprobe3 src3 cell3 0
+vprobe4 src4 cell4 0
+vprobe5 src5 cell5 0
+vprobe6 src6 cell6 0
+vprobe7 src7 cell7 0
+
+xcell0 selhigh clk cas idacp idacn cell0 vdd vss dac_cell
+xcell1 selhigh clk cas idacp idacn cell1 vdd vss dac_cell
+xcell2 selhigh clk cas idacp idacn cell2 vdd vss dac_cell
+xcell3 selhigh clk cas idacp idacn cell3 vdd vss dac_cell
+xcell4 sellow clk cas idacp idacn cell4 vdd vss dac_cell
+xcell5 sellow clk cas idacp idacn cell5 vdd vss dac_cell
+xcell6 sellow clk cas idacp idacn cell6 vdd vss dac_cell
+xcell7 sellow clk cas idacp idacn cell7 vdd vss dac_cell
+
+vprobesinkp idacp sinkp 0
+vprobesinkn idacn sinkn 0
+xsink sinkp sinkn isink vss dac_sink
+
+* outputs held at 0.55 V, the VG1 common mode in the modulator
 rholdp idacp holdp 100
 rholdn idacn holdn 100
 vholdp holdp 0 0.55
 vholdn holdn 0 0.55
 
-.save i(vholdp) i(vholdn)
-
 .control
 set num_threads=1
-tran 0.2n 1.6u
+op
 
-* state s is set at first + s period and captured half a clock minus 3 ns later; each
-* window runs from 20 ns after that edge to 3 ns before the next
-let period = 97.65625e-9
-let first = 10e-9 + 5*period + 3e-9
-let from = first - 3e-9 + period/2 + 20e-9
-let to = from + period - 26e-9
-meas tran ioff avg i(vholdp) from=$&from to=$&to
-let from = from + period
-let to = to + period
-meas tran i0 avg i(vholdp) from=$&from to=$&to
-let from = from + period
-let to = to + period
-meas tran i1 avg i(vholdp) from=$&from to=$&to
-let from = from + period
-let to = to + period
-meas tran i2 avg i(vholdp) from=$&from to=$&to
-let from = from + period
-let to = to + period
-meas tran i3 avg i(vholdp) from=$&from to=$&to
-let from = from + period
-let to = to + period
-meas tran i4 avg i(vholdp) from=$&from to=$&to
-let from = from + period
-let to = to + period
-meas tran i5 avg i(vholdp) from=$&from to=$&to
-let from = from + period
-let to = to + period
-meas tran i6 avg i(vholdp) from=$&from to=$&to
-let from = from + period
-let to = to + period
-meas tran i7 avg i(vholdp) from=$&from to=$&to
-let from = from + period
-let to = to + period
-meas tran inall avg i(vholdn) from=$&from to=$&to
+* units, positive as sourced into the cells
+let u0 = i(vprobe0)
+let u1 = i(vprobe1)
+let u2 = i(vprobe2)
+let u3 = i(vprobe3)
+let u4 = i(vprobe4)
+let u5 = i(vprobe5)
+let u6 = i(vprobe6)
+let u7 = i(vprobe7)
+let mean = (u0 + u1 + u2 + u3 + u4 + u5 + u6 + u7) / 8
+let unit_deviation_pct = 100 * (u0 / mean - 1) * sqrt(8 / 7)
+let unit_current_ua = 1e6 * mean
 
-* unit currents against the all-off level of the same output, so the sink cancels
-let u0 = i0 - ioff
-let u1 = i1 - ioff
-let u2 = i2 - ioff
-let u3 = i3 - ioff
-let u4 = i4 - ioff
-let u5 = i5 - ioff
-let u6 = i6 - ioff
-let u7 = i7 - ioff
-let mean = (u0 + u1 + u2 + u3 + u4 + u5 + u6 + u7)/8
-let unit_deviation_pct = 100*(u0/mean - 1)*sqrt(8/7)
-let unit_current_ua = 1e6*mean
-let sink_mismatch_pct = 100*(ioff/inall - 1)
-let sink_error_pct = 100*(-ioff/(4*mean) - 1)
+* sinks against four units and against each other
+let sinkp = i(vprobesinkp)
+let sinkn = i(vprobesinkn)
+let sink_error_pct = 100 * (sinkp / (4 * mean) - 1)
+let sink_mismatch_pct = 100 * (sinkp / sinkn - 1)
+let gate_v = v(gate)
+
 echo "unit_deviation_pct = $&unit_deviation_pct"
 echo "unit_current_ua = $&unit_current_ua"
-echo "sink_mismatch_pct = $&sink_mismatch_pct"
 echo "sink_error_pct = $&sink_error_pct"
+echo "sink_mismatch_pct = $&sink_mismatch_pct"
+echo "gate_v = $&gate_v"
 .endc
 .end
