@@ -25,12 +25,24 @@ logic-bench:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# whole modulator at tt: DC inputs and a -6 dBFS sine, with a plot of the sine record
+# Whole modulator at tt: DC inputs and a -6 dBFS sine, with a plot of the sine record.
+# signoff sim exits non-zero while a row of these benches has no figure yet, so its status is
+# printed and the plot is still made from the sine record. A progress line comes every minute.
+SIM_OUT := build/sim
+SIM_PLOT := doc/sine_tt.png
+SIM_TITLE := whole modulator on transistors, schematic, tt, -6 dBFS at 40 kHz (make sim)
+
 sim: rtl
-	$(SIGNOFF) sim signoff/korsense.toml dc_transfer --corner tt
-	$(SIGNOFF) sim signoff/korsense.toml sine --corner tt
-	$(PYTHON) scripts/plot_sine.py build/signoff/korsense.sim.sine/spec/sine/tt/codes.txt doc/sine_tt.png \
-		"whole modulator on transistors, schematic, tt, -6 dBFS at 40 kHz (make sim)"
+	@echo "sim: dc_transfer at three DC inputs and sine, tt, four ngspice runs of 4 to 8 minutes each"
+	@echo "sim: run folders in $(SIM_OUT)/spec"
+	@( minutes=0; while sleep 60 >/dev/null 2>&1; do minutes=$$((minutes + 1)); \
+		done_runs=$$(find $(SIM_OUT)/spec -name codes.txt 2>/dev/null | wc -l); \
+		echo "sim: $$minutes min, $$done_runs of 4 runs done"; done ) & ticker=$$!; \
+	$(SIGNOFF) sim signoff/korsense.toml dc_transfer sine --corner tt --out $(SIM_OUT); status=$$?; \
+	kill $$ticker; \
+	echo "sim: signoff sim exit status $$status; rows without a figure are listed in signoff/pending"
+	$(PYTHON) scripts/plot_sine.py $(SIM_OUT)/spec/sine/tt/codes.txt $(SIM_PLOT) "$(SIM_TITLE)"
+	@echo "sim: plot in $(SIM_PLOT)"
 
 tables:
 	$(PYTHON) scripts/gmid_tables.py
