@@ -3,9 +3,9 @@
 import argparse
 import math
 import os
+import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -18,9 +18,11 @@ PERIOD = 1 / 10.24e6
 # Tolerances looser than ngspice's defaults more than halve the timepoints a clock; the accuracy
 # check against the defaults is in doc/design_notes.rst. ngspice caps its step at the print step,
 # so the print step is set to the largest step wanted.
-OPTIONS = "method=trap reltol=2e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-14 klu"
-PRINT_STEP = 2e-9
-MAX_STEP = 2e-9
+OPTIONS = "method=trap reltol=5e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-14 klu"
+PRINT_STEP = 5e-9
+MAX_STEP = 5e-9
+# clocks between reset and the first recorded code
+SETTLE = 30
 LEVELS = ["integrator1", "integrator2", "flash", "dac", "korsense_top"]
 
 
@@ -35,7 +37,6 @@ def environment():
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "folder": Path(os.environ["SIGNOFF_DIR"]),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "corner": os.environ.get("SIGNOFF_CORNER", "?"),
         }
     except KeyError as missing:
         raise BenchError(f"run through signoff: {missing} is not set") from None
@@ -92,16 +93,17 @@ def run(env, text, name):
     path = env["folder"] / f"{name}.sp"
     path.write_text(text)
     log = env["folder"] / f"{name}.log"
-    started = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     # d_cosim finds the logic's compiled model relative to the project root
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, capture_output=True, text=True)
-    elapsed = time.monotonic() - started
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log.write_text(result.stdout + result.stderr)
     problems = [line for line in (result.stdout + result.stderr).splitlines()
                 if "Unable to open" in line or line.lower().startswith("error")]
     if result.returncode != 0 or problems:
         raise BenchError(f"ngspice failed in {path}: {problems[:3]}")
-    return load_waves(env["folder"] / "waves.txt"), elapsed
+    return load_waves(env["folder"] / "waves.txt"), cpu
 
 
 def load_waves(path):
@@ -115,9 +117,13 @@ def load_waves(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def sample_instants(first_edge, count):
+    """Just before each rising clock edge, where CODE's falling-edge register has settled."""
+    return first_edge + PERIOD * np.arange(count) - 2e-9
+
+
 def sample_codes(waves, vdd, first_edge, count):
-    """CODE read just before each rising clock edge, where its falling-edge register is settled."""
-    times = first_edge + PERIOD * np.arange(count) - 2e-9
+    times = sample_instants(first_edge, count)
     code = np.zeros(count)
     for bit in range(4):
         level = np.interp(times, waves["time"], waves[f"v(code{bit})"])
@@ -137,18 +143,18 @@ def supply_power_mw(waves, vdd, start, stop):
     return 1e3 * vdd * current
 
 
-def schedule(env, settle, clocks, source):
+def schedule(env, source, settle, clocks, ramp_end=200e-9, clock_start=6e-6):
     """Supply ramp, a stopped clock while the DAC gate line charges, reset, then the record.
 
     The DAC gate line carries some 50 pF of unit gate capacitance (24 gates of 300 um2) on a 7.3 uA
     reference and needs several microseconds after power-up. The clock stays off for that time,
-    which costs few timepoints, and the loop gets `settle` clocks after reset before the first
-    recorded code."""
-    clock_start, reset_release = 6e-6, 6.5e-6
+    which costs few timepoints. Reset is released half a microsecond after the clock starts, and
+    the loop gets `settle` clocks after that before the first recorded edge."""
+    reset_release = clock_start + 0.5e-6
     first_edge = clock_start + math.ceil((reset_release - clock_start) / PERIOD) * PERIOD + settle * PERIOD
     stop = first_edge + (clocks + 1) * PERIOD
     stimulus = {
-        "supply": f"pwl(0 0 200n {env['vdd']})",
+        "supply": f"pwl(0 0 {ramp_end} {env['vdd']})",
         "input": source(first_edge),
         "clock_start": clock_start,
         "reset_release": reset_release,
@@ -156,12 +162,17 @@ def schedule(env, settle, clocks, source):
     return first_edge, stop, stimulus
 
 
+def print_cpu(cpu, stop):
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s_per_clock = {cpu / (stop / PERIOD):.3f}")
+
+
 def dc_transfer(args):
     env = environment()
     measured = 200
-    first_edge, stop, stimulus = schedule(env, 60, measured, lambda start: f"dc {args.iin_ua}u")
+    first_edge, stop, stimulus = schedule(env, lambda start: f"dc {args.iin_ua}u", SETTLE, measured)
     save = "v(code0) v(code1) v(code2) v(code3) i(vsupply) v(xdut.vg1p) v(xdut.vg1n)"
-    waves, elapsed = run(env, deck(env, f"dc input {args.iin_ua} uA", stimulus, stop, save, args.spice_options), "dc_transfer")
+    waves, cpu = run(env, deck(env, f"dc input {args.iin_ua} uA", stimulus, stop, save, args.spice_options), "dc_transfer")
     codes = sample_codes(waves, env["vdd"], first_edge + PERIOD, measured)
     mean = spectrum.mean_code(codes)
     window = (waves["time"] >= first_edge)
@@ -171,7 +182,7 @@ def dc_transfer(args):
     print(f"power_mw = {supply_power_mw(waves, env['vdd'], first_edge, stop):.4f}")
     vg1 = 0.5 * (waves["v(xdut.vg1p)"] + waves["v(xdut.vg1n)"])[window]
     print(f"vg1_cm_v = {vg1.mean():.4f}")
-    print(f"cpu_s_per_clock = {elapsed / (stop / PERIOD):.3f}")
+    print_cpu(cpu, stop)
     np.savetxt(env["folder"] / "codes.txt", codes, fmt="%d")
 
 
@@ -181,9 +192,9 @@ def sine(args):
     frequency = cycles / (points * PERIOD)
     amplitude_ua = 25.0
     first_edge, stop, stimulus = schedule(
-        env, 60, points, lambda start: f"sin(0 {amplitude_ua}u {frequency} {start + PERIOD})")
+        env, lambda start: f"sin(0 {amplitude_ua}u {frequency} {start + PERIOD})", SETTLE, points)
     save = "v(code0) v(code1) v(code2) v(code3) i(vsupply)"
-    waves, elapsed = run(env, deck(env, "sine input", stimulus, stop, save, args.spice_options), "sine")
+    waves, cpu = run(env, deck(env, "sine input", stimulus, stop, save, args.spice_options), "sine")
     # the sine starts at the first sampled edge, so code n sees the input n clocks later
     codes = sample_codes(waves, env["vdd"], first_edge + PERIOD, points)
     measured = spectrum.tone_amplitude(codes, cycles)
@@ -191,7 +202,7 @@ def sine(args):
     print(f"amplitude_codes = {measured:.4f}")
     print(f"gain_error_pct = {100 * abs(measured / ideal - 1):.4f}")
     print(f"mean_code = {spectrum.mean_code(codes):.4f}")
-    print(f"cpu_s_per_clock = {elapsed / (stop / PERIOD):.3f}")
+    print_cpu(cpu, stop)
     np.savetxt(env["folder"] / "codes.txt", codes, fmt="%d")
 
 
@@ -199,23 +210,21 @@ def startup(args):
     env = environment()
     ramp_end = 1e-6
     clock_start = ramp_end + 5e-6
-    reset_release = clock_start + 0.5e-6
-    record = 30e-6
-    stop = ramp_end + record
+    # The record ends 24 us after the ramp, so a loop settled at the 20 us limit is still watched
+    # for 40 clocks.
+    record_end = ramp_end + 24e-6
     iin_ua = 20.0
-    stimulus = {
-        "supply": f"pwl(0 0 {ramp_end} {env['vdd']})",
-        "input": f"dc {iin_ua}u",
-        "clock_start": clock_start,
-        "reset_release": reset_release,
-    }
+    _, stop, stimulus = schedule(env, lambda start: f"dc {iin_ua}u", 0,
+                                 int((record_end - clock_start) / PERIOD),
+                                 ramp_end=ramp_end, clock_start=clock_start)
+    # codes are read from the first clock on, reset included
+    first_edge = clock_start + PERIOD
+    clocks = int((stop - first_edge) / PERIOD) - 1
     save = ("v(code0) v(code1) v(code2) v(code3) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) "
             "v(xdut.vocm1) v(xdut.vocm2)")
-    waves, elapsed = run(env, deck(env, "start-up", stimulus, stop, save, args.spice_options), "startup")
-    first_edge = clock_start + PERIOD
-    count = int((stop - first_edge) / PERIOD) - 1
-    codes = sample_codes(waves, env["vdd"], first_edge, count)
-    times = first_edge + PERIOD * np.arange(count) - 2e-9
+    waves, cpu = run(env, deck(env, "start-up", stimulus, stop, save, args.spice_options), "startup")
+    codes = sample_codes(waves, env["vdd"], first_edge, clocks)
+    times = sample_instants(first_edge, clocks)
     window = 64
     ideal = spectrum.ideal_mean_code(iin_ua)
     span = spectrum.full_scale_span()
@@ -225,19 +234,19 @@ def startup(args):
 
     cm_error_1 = np.abs(0.5 * (at("v(xdut.v1p)") + at("v(xdut.v1n)")) - at("v(xdut.vocm1)"))
     cm_error_2 = np.abs(0.5 * (at("v(xdut.v2p)") + at("v(xdut.v2n)")) - at("v(xdut.vocm2)"))
-    settled = np.zeros(count, dtype=bool)
-    for index in range(window - 1, count):
+    settled = np.zeros(clocks, dtype=bool)
+    for index in range(window - 1, clocks):
         average = codes[index - window + 1:index + 1].mean()
         settled[index] = (abs(average - ideal) <= 0.02 * span and cm_error_1[index] <= 0.05
                           and cm_error_2[index] <= 0.05)
     # settled from this clock to the end of the record
     still = np.flip(np.logical_and.accumulate(np.flip(settled)))
     if not still.any():
-        raise BenchError(f"not settled within {record * 1e6:.0f} us of the ramp's end")
+        raise BenchError(f"not settled within {(record_end - ramp_end) * 1e6:.0f} us of the ramp's end")
     first = int(np.argmax(still))
     print(f"settle_us = {(times[first] - ramp_end) * 1e6:.3f}")
     print(f"final_mean_code = {codes[-window:].mean():.4f}")
-    print(f"cpu_s_per_clock = {elapsed / (stop / PERIOD):.3f}")
+    print_cpu(cpu, stop)
 
 
 def main():
