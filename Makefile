@@ -5,16 +5,27 @@ SIGNOFF ?= signoff
 RTL := rtl/oes_pointer.sv rtl/oes_rotator.sv rtl/korsense_logic.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/dac_array.gds
 
-.PHONY: all rtl logic-bench test sim tables loop signoff check clean
+.PHONY: all rtl layout logic-bench test sim tables loop signoff check clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/korsense_logic.vvp
 
 build/rtl/korsense_logic.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# DAC unit array GDS from its Magic script. Magic ends at the end of its input even after a
+# script error, so the target checks that the GDS was written.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/dac_array.tcl
+	@mkdir -p $(@D) && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl </dev/null >build/layout.log 2>&1 || true
+	@test -s $@ || { tail -20 build/layout.log; echo "layout: $@ was not written" >&2; exit 1; }
 
 # self-checking logic testbench; prints failures = N
 logic-bench:
@@ -38,12 +49,12 @@ tables:
 loop:
 	$(PYTHON) scripts/loop_design.py
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-check: rtl test
+check: rtl layout test
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

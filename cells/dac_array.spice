@@ -1,4 +1,4 @@
-* DAC unit current array, eight units, four reference units and four dummies
+* DAC unit current array, eight units, four reference units and a ring of 24 dummies
 
 .subckt dac_array SRC0 SRC1 SRC2 SRC3 SRC4 SRC5 SRC6 SRC7 GATE CAS VDD
 
@@ -40,14 +40,30 @@ xunit6b SRC6 GATE mid6 VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40
 xunit7a mid7 GATE VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xunit7b SRC7 GATE mid7 VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* dummies, tied off
-xdummy0a dum0 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdummy0b VDD VDD dum0 VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdummy1a dum1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdummy1b VDD VDD dum1 VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdummy2a dum2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdummy2b VDD VDD dum2 VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdummy3a dum3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdummy3b VDD VDD dum3 VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Dummy ring: 24 halves around the core, each with drain, gate and source on VDD.
+xdummy0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy5 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy6 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy7 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy8 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy9 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy10 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy11 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy12 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy13 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy14 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy15 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy16 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy17 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy18 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy19 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy20 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy21 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy22 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdummy23 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends dac_array
