@@ -15,15 +15,8 @@ xcell7 SEL7 CLK CAS IDACP IDACN src7 VDD VSS dac_cell
 
 xsink IDACP IDACN ISINK VSS dac_sink
 
-* wire load estimates
-csrc0 src0 VSS 5f
-csrc1 src1 VSS 5f
-csrc2 src2 VSS 5f
-csrc3 src3 VSS 5f
-csrc4 src4 VSS 5f
-csrc5 src5 VSS 5f
-csrc6 src6 VSS 5f
-csrc7 src7 VSS 5f
+* Wire load estimates. The unit outputs have none, because the drawn array's extraction
+* carries their wiring; the gate and cascode lines still run to the bias bank and the cells.
 cgate GATE VSS 10f
 ccas CAS VSS 10f
 cclk CLK VSS 10f
