@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/dac_array.gds
 
-.PHONY: all rtl layout logic-bench test sim tables loop signoff check clean
+.PHONY: all rtl layout layout-png logic-bench test sim tables loop signoff check clean
 
 all: rtl layout
 
@@ -26,6 +26,10 @@ $(LAYOUT): layout/dac_array.tcl
 	@mkdir -p $(@D) && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl </dev/null >build/layout.log 2>&1 || true
 	@test -s $@ || { tail -20 build/layout.log; echo "layout: $@ was not written" >&2; exit 1; }
+
+# picture of the array for the docs
+layout-png: $(LAYOUT)
+	klayout -zz -r layout/plot_layout.py -rd gds=$(LAYOUT) -rd png=doc/dac_array_layout.png
 
 # self-checking logic testbench; prints failures = N
 logic-bench:
