@@ -47,7 +47,7 @@ SIM_OUT := build/sim
 SIM_PLOT := doc/sine_tt.png
 SIM_TITLE := whole modulator on transistors, schematic, tt, -6 dBFS at 40 kHz (make sim)
 
-sim: rtl
+sim: rtl layout
 	@echo "sim: dc_transfer at three DC inputs and sine, tt, four ngspice runs of 4 to 8 minutes each"
 	@echo "sim: run folders in $(SIM_OUT)/spec"
 	@( minutes=0; while sleep 60 >/dev/null 2>&1; do minutes=$$((minutes + 1)); \

@@ -21,8 +21,8 @@ PERIOD = 1 / 10.24e6
 OPTIONS = "method=trap reltol=5e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-14 klu"
 PRINT_STEP = 5e-9
 MAX_STEP = 5e-9
-# clocks between reset and the first recorded code
-SETTLE = 30
+# clocks between reset and the first recorded code, which then comes 7 us after power-up
+SETTLE = 55
 LEVELS = ["integrator1", "integrator2", "flash", "dac", "korsense_top"]
 
 
@@ -143,13 +143,14 @@ def supply_power_mw(waves, vdd, start, stop):
     return 1e3 * vdd * current
 
 
-def schedule(env, source, settle, clocks, ramp_end=200e-9, clock_start=6e-6):
-    """Supply ramp, a stopped clock while the DAC gate line charges, reset, then the record.
+def schedule(env, source, settle, clocks, ramp_end=200e-9, clock_start=1e-6):
+    """Supply ramp, clock, reset, then the record.
 
-    The DAC gate line carries some 50 pF of unit gate capacitance (24 gates of 300 um2) on a 7.3 uA
-    reference and needs several microseconds after power-up. The clock stays off for that time,
-    which costs few timepoints. Reset is released half a microsecond after the clock starts, and
-    the loop gets `settle` clocks after that before the first recorded edge."""
+    The clock runs from soon after the supply ramp, so the loop is closed while the DAC gate line
+    comes up. The line carries some 50 pF of unit gates; with the bias bank's start-up boost it is
+    within a millivolt of its final value about 4 us after power-up at ss_cold. Reset is released
+    half a microsecond after the clock starts, and the first recorded edge comes `settle` clocks
+    later."""
     reset_release = clock_start + 0.5e-6
     first_edge = clock_start + math.ceil((reset_release - clock_start) / PERIOD) * PERIOD + settle * PERIOD
     stop = first_edge + (clocks + 1) * PERIOD

@@ -41,6 +41,18 @@ xrocm1 VOCM1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=59.5
 xrcas VDD casref VSS sky130_fd_pr__res_high_po w=0.35 l=78.7
 xcasreplica DACCAS DACCAS casref VDD sky130_fd_pr__pfet_01v8 w=5.33 l=0.15 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
 
+* gate line start-up boost
+* The gate line carries some 50 pF of unit gates and the 7.2 uA reference needs about 10 us to
+* pull it down after power-up. A 2/15 replica of a unit half senses the line against a 0.1 uA
+* finger; while the replica is off, the inverter turns on a strong pull-down. The replica carries
+* about 0.36 uA at the operating point, so the boost lets go well above it, and the reference
+* settles the rest. In operation the pull-down sits at zero gate voltage and only leaks.
+xboostsense boostsense DACG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xboostsink boostsense IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xboostinvp boostgate boostsense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xboostinvn boostgate boostsense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xboost DACG boostgate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * decoupling
 xcgate DACG VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xccas DACCAS VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -156,115 +156,44 @@ Whole modulator
 
 The first DC runs read the loop before it had started.
   The DAC gate line carries some 50 pF of unit gate capacitance (24 gates of 300 um2) and is charged
-  by the 7.3 uA reference, so the DAC takes several microseconds to reach its current after power-up.
-  With the clock starting 1 us after the supply and 30 clocks of settling after reset, the first 20
-  to 34 recorded codes at ss_cold, ss_hot and tt sat at 0 or 8, and the mean codes read up to 3.6 %
-  of full scale off (signoff run, dc_transfer). The DC and sine benches now hold the clock off for
-  6 us after the supply ramp, which costs few timepoints, and give the loop 60 clocks after reset.
-  The start-up row covers the power-up time itself. A start-up boost for the gate line would
-  shorten it.
+  by the 7.2 uA reference, so without help the DAC takes about 10 us to reach its current after
+  power-up (4 us to reach 60 % at ss_cold). With the clock starting 1 us after the supply and 30
+  clocks of settling after reset, the first 20 to 34 recorded codes at ss_cold, ss_hot and tt sat
+  at 0 or 8, and the mean codes read up to 3.6 % of full scale off (signoff run, dc_transfer). The
+  benches then held the clock off for 6 us, which cost few timepoints. The bias bank now has a
+  start-up boost on the gate line (a small replica of a unit half turns on a strong pull-down
+  until the line is near its operating point), which brings the line within a millivolt of its
+  final value 4 us after power-up at ss_cold, against 8 us without it (transient of the bias bank
+  and the DAC from a 1 us supply ramp, ss_cold, run by hand from the dac_mismatch deck).
+
+With the clock stopped, the loop started railed.
+  With the boost the DAC reached its full current while the clock was still off, so its power-up
+  state drove both integrators into the rails for several microseconds. After reset the code sat at
+  0 for about 35 clocks at -40 uA (signoff sim dc_transfer at tt, 30 settling clocks), because the
+  first integrator recovers at only (1.53 I_u) / C1 once the DAC is at code 0, and the recorded
+  mean read 1.2 % FS off. The DC and sine benches now run the clock from 1 us after the supply, with
+  reset released half a microsecond later, and record from 55 clocks after reset, 7 us after
+  power-up. At -40 uA the 200-code window mean is steady from about 45 clocks after reset at tt and
+  ss_cold (signoff sim dc_transfer --corner tt,ss_cold).
 
 The whole modulator cost far more than the plan's 0.85 s a clock.
-  It has about 540 transistors, and ngspice spends about 16 ms on each timepoint. With ngspice's
-  default tolerances and a 0.2 ns print step, which also caps the time step, a clock took 490
-  timepoints and 12 s (a 4 us run of the modulator at tt). Most timepoints sit at the clock edges,
-  where the comparators and the DAC flip-flops switch; slower 300 ps clock edges did not change the
-  count. The fallback keeps every transistor and loosens the solver: a 2 ns step cap, trapezoidal
-  integration with reltol = 2e-3, abstol = 1e-10, vntol = 1e-4 and chgtol = 1e-14, and the KLU
-  solver. That takes 125 timepoints a clock. In the clean-clone CI run the DC runs cost 1.45 to
-  1.51 s a clock at tt and 1.48 to 1.60 s at ss_cold (cpu_s_per_clock, wall time over simulated
-  clocks, twelve runs sharing eight cores), still above the plan.
-  Accuracy check: dc_transfer at tt and +5 uA was run again with ngspice's default tolerances
-  (trapezoidal, reltol = 1e-3, abstol = 1e-12, vntol = 1e-6, chgtol = 1e-14, sparse solver, same
-  netlist). It read a mean code of 4.3000 against 4.3050 with the loosened tolerances, one code in
-  the 200, or 0.08 % of full scale against the 2 % row, at 5.0 s a clock.
-  The spec check of that clean-clone CI run took 2611 s on eight cores (the signoff log), with the
-  twelve DC runs, four start-up runs, 30 DAC mismatch samples and 20 flash samples as the bulk. On a
-  two-core machine the same run would take about four times as long, which is past CI's limit, so
-  the next step is cheaper whole-modulator runs (fewer DAC flip-flop transistors, a shorter flash
-  search).
-
-Layout
-------
-
-The DAC unit array (cell dac_array) is drawn by layout/dac_array.tcl, a Magic script that places
-the kit's pfet_01v8 through Magic's device generator for sky130 and draws every strap as a plain
-rectangle. ``make layout`` writes build/layout/dac_array.gds from the script, the kit's magicrc and
-nothing else, and ``make check`` builds it before sign-off. The half's W and L are set once at the
-top of the script, and the pitches follow them.
-
-Each unit is two series halves of W = 20 um and L = 15 um. The core is four rows of six halves, and
-a unit's b half sits at the point reflection of its a half through the array centre, so all eight
-units and the reference share one centroid. The reference halves fill the middle, and the reference
-cascode (W = 2 um, four fingers) sits at the centre itself, in a channel between rows 1 and 2. Row 0
-is at the bottom:
-
-======  ======  ======  ======  ======  ======  ======
-Row     Col 0   Col 1   Col 2   Col 3   Col 4   Col 5
-======  ======  ======  ======  ======  ======  ======
-3       5b      4b      3b      2b      1b      0b
-2       7a      R3b     R2b     R1b     R0b     6b
-1       6a      R0a     R1a     R2a     R3a     7b
-0       0a      1a      2a      3a      4a      5a
-======  ======  ======  ======  ======  ======  ======
-
-A ring of 24 dummy halves surrounds the core. Each dummy has drain, gate and source on VDD in metal1
-and appears in the schematic as a separate device. One n-well covers the array, with an n-tap ring
-and a local-interconnect tap strip in every column gap.
-
-Every source and drain net of a row gets its own metal2 track across the devices. Metal3 trunks in
-the side channels join the rows (mid0 to mid7 on the left, ref0 to ref3 and GATE on the right), and
-a metal1 strap along each core row's gate contacts carries GATE. Ports are labelled in the top cell:
-
-===========  =======  ===========================================
-Port         Layer    Place
-===========  =======  ===========================================
-SRC0..SRC7   metal2   right edge, at the end of each unit's track
-GATE         metal2   right edge, row 1 gate track
-CAS          metal2   right edge, centre channel
-VDD          metal1   tap ring, left side
-===========  =======  ===========================================
-
-Results of ``signoff run -j 2 signoff/dac_array.toml`` (extracted netlist):
-
-=============================  ==========================================================
-Check or figure                Result
-=============================  ==========================================================
-DRC, kit KLayout deck, Magic   0 errors (antenna and density rules not run)
-LVS, Magic and netgen          match: 24 unit and reference halves, 24 dummies, cascode
-Area                           22,031 um2 (155.1 um by 142.0 um)
-unit_spread, no mismatch       below 1e-8 % at tt, ss_cold and ff_cold
-Unit current                   1.789 uA at tt, 1.741 uA at ss_cold, 1.797 uA at ff_cold
-Gate line                      0.471 V at tt, 0.213 V at ss_cold, 0.589 V at ff_cold
-Planted fault                  dac_unit6_strap_to_unit7 caught by LVS
-=============================  ==========================================================
-
-The models configuration simulates the extracted array in every bench. ``signoff sim -j 2
-signoff/korsense.toml dac_mismatch --corner tt --samples 2`` ran on it and gave a unit sigma of
-0.143 % over those two samples only, not over the row's 30.
-
-.. figure:: dac_array_layout.png
-
-   The drawn array, from the GDS of ``make layout``, pictured by ``make layout-png``
-   (layout/plot_layout.py with KLayout).
-
-Magic reached no layout at all from the first script.
-  A Tcl procedure named snap replaced Magic's own snap command, so ``snap internal`` failed before
-  anything was drawn. The rounding procedure is now grid_round.
-
-Magic's rules found p-diffusion too far from a well tap.
-  With taps only in the outer ring, 89 places in the core lay more than 15 um from an n-tap (LU.3,
-  first ``signoff run signoff/dac_array.toml``). A tap strip in local interconnect now runs down
-  every column gap. It stays off metal1 because the gate straps cross it, and the middle strip
-  stops short of the reference cascode.
-
-An area row alone could not sign the array off.
-  The spec check failed with no binding row measured by a bench. The configuration now has a DC
-  deck (dac_array_dc) that feeds the array from the bias bank and loads each unit with the switch
-  cell's cascode and conducting switch, and its row bounds the spread of the eight unit currents.
-
-Open points. Magic extracts capacitance only, so the array's wire resistance is not simulated. The
-array has no VSS port, so the capacitance that Magic finds to the substrate (17 fF of it on GATE)
-ends on a floating node of the extracted netlist. The gate and cascode lines keep their estimated
-wire loads in the DAC, because they run on to the bias bank and the switch cells, which are not
-drawn.
+  It has about 540 transistors, and ngspice spent about 12 ms of CPU on each timepoint, 70 % of it
+  in device evaluation. With ngspice's default tolerances and a 0.2 ns print step, which also caps
+  the time step, a clock took 490 timepoints. The first fallback kept every transistor and
+  loosened the solver (2 ns step cap, trapezoidal integration with reltol = 2e-3, abstol = 1e-10,
+  vntol = 1e-4, chgtol = 1e-14, KLU), which took 123 timepoints a clock, and the clean-clone run
+  used about 14,300 CPU-seconds, over the 7,200 allowed for one CI run.
+  A timepoint histogram over the clock (12 us profile at tt, +5 uA, ngspice ``rusage all``)
+  showed about 50 timepoints a clock at the two clock edges and the rest spread at the step cap.
+  The step cap went to 5 ns and reltol to 5e-3, which gives 71 timepoints a clock. A 10 ns cap
+  saved only 6 % more of the clocked part and was not taken.
+  Accuracy check of the change: dc_transfer at tt, with the clock stopped for the first 6 us and
+  30 settling clocks, read 1.555, 4.310 and 5.835 at -40, +5 and +30 uA, against 1.550, 4.305 and
+  5.830 with the first fallback (signoff sim dc_transfer at tt, both). The step from default
+  tolerances to the first fallback had moved the +5 uA mean by 0.005. The sine record at tt read a
+  gain error of 0.6495 % against 0.65 %.
+  Device bypass (``bypass=1``), which skips the evaluation of devices whose terminal voltages have
+  not moved, cut the CPU of the profile by 15 % at equal load (38 s against 45 s), but it was not
+  kept. On the same netlist at tt its 200-code means read 1.573 against 1.553 at -40 uA and 5.827
+  against 5.833 at +30 uA, steady over window starts from 45 to 61 clocks after reset, so it pulls
+  the gain down by about 0.5 %, which the model agreement row (0.5 % FS) cannot afford.

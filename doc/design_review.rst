@@ -74,3 +74,90 @@ the plan as written, and the design carries the fix.
      - minor
      - dac_mismatch scales the deviation by sqrt(8/7).
      - dac_unit_sigma (dac_mismatch)
+
+Review of the first whole circuit
+---------------------------------
+
+The first transistor-level circuit was reviewed from the netlists, benches and waveforms of a
+clean-clone sign-off run, from operating-point and transient runs at ss_cold, and from runs of the
+ideal-circuit loop (korsense/loop.py) at other NTFs, noise levels and RC factors. A second reading of
+the revised plan worked by arithmetic and by the ideal-circuit loop with single-pole op-amps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The NTF with out-of-band gain 1.5 cannot hold 85 dB: with an ideal DAC the loop's own fifth
+       and seventh harmonics of a 4.5 kHz tone sit at 86.7 dB, and ten seeds at 0.3 % give a worst
+       SFDR of 84.8 dB before any noise.
+     - blocks model_sfdr
+     - The NTF is chosen again between out-of-band gain 2.0 and 2.5 on a table with both op-amps'
+       loaded bandwidth, the design's noise and RC x0.75 and x1.3, with the input scaled to about
+       3.4 codes.
+     - doc/loop_table.rst (make loop); model_sfdr once the model exists
+   * - Thermal noise and the one-element-shifting floor share the SFDR measure: with 30 uV of input
+       noise the ideal loop's worst SFDR is 83.8 to 84.5 dB.
+     - blocks model_sfdr
+     - The design target for input noise is 15 uV at ss_hot. The DAC side is cut by degenerated
+       sinks, the units' gm/ID and the R1 scaling.
+     - input_noise (noise bench); model_sfdr
+   * - The outer thresholds follow the signal-to-ladder common mode: comparator 7 at ss_cold trips
+       near +2 mV with the signal centred on the ladder and near -20 mV at the chip's V2 common
+       mode, 23 mV off.
+     - blocks threshold_mismatch
+     - The ladder centre follows the measured V2 common mode through a res_high_po averager with a
+       MIM capacitor, and the servo is balanced at the real top current. The servo loop has a
+       phase-margin row of its own.
+     - threshold_mismatch with the flash driven by integrator2; the ladder servo row
+   * - DAC-side noise reaches the input through 90 kOhm: each NMOS common-mode sink gives about
+       30 nV/Hz^0.5 at the input from thermal noise alone, and the noise bench froze the DAC at mid
+       code, where the gate line's noise cancels.
+     - blocks input_noise
+     - Degenerated sinks, lower unit gm/ID, a smaller R1, and a second noise run at the code of
+       +30 uA.
+     - input_noise at both codes
+   * - The loop benches hid opamp1's CMFB tail in triode: with the bias bank's VOCM1 of 0.627 V at
+       ss_cold the tail had 74 mV of VSD against 101 mV of VDSAT, while the benches forced 0.6 V.
+     - hides a slow-corner fault
+     - Every block bench takes its references from the bias bank, and the CMFB pair got the headroom
+       back.
+     - opamp1_cm_pm and the CMFB margins printed by opamp1_loop at ss_cold
+   * - The op-amp loop benches loaded V2 with 8 x 15 fF a side, against 230 to 315 fF of comparator
+       gates and wiring.
+     - rows judged on a lighter load
+     - V2 is loaded by the real flash with its clock held, and its wire loads.
+     - opamp1_pm, opamp2_pm
+   * - CI may not finish on a two-core machine: the whole-modulator runs alone came to about
+       9,000 CPU-seconds, and the clean-clone run used 14,300.
+     - may stop every landing
+     - 7,200 CPU-seconds for one whole run: unit currents from one operating point, a trip-point
+       search without linear ramps, device bypass and a 5 ns step cap in the whole-modulator runs,
+       a gate-line start-up boost, and CPU printed from each run's own resource use.
+     - cpu_s printed by every command bench; the CPU sum in doc/design_notes.rst
+   * - A higher out-of-band gain shortens R2 C2: at gain 2.5, RC x0.75, +50 uA and a 20 MHz opamp2
+       the code sits at 8 for 24 clocks and the quantizer input reaches 76 codes.
+     - blocks every row if chosen blindly
+     - The NTF table models both op-amps with their loaded bandwidth and second pole at each
+       corner, keeps int2's loop bandwidth five times its unity-gain frequency, and prefers 2.0.
+     - doc/loop_table.rst; mean_code at ff_cold
+   * - The noise bench referred noise to the loaded termination, 8.89 kOhm instead of the 10 kOhm of
+       the specification's scale, which read 11 % low.
+     - eased the noise limit by 1 dB
+     - Input current noise is multiplied by 10 kOhm, and the loop script uses the same scale.
+     - input_noise
+   * - A larger I_u does not fit today's unit: at 3 uA in the same unit the gate line falls to about
+       0.1 V at ss_cold.
+     - blocks mean_code at ss_cold
+     - I_u stays 1.8 uA in this revision. A later rescale scales the unit width with I_u at constant
+       current density; the layout script keeps the half's size in one place for that.
+     - gate_v printed by dac_mismatch; mean_code at ss_cold
+   * - The loop script's stability test ignored the flash's range: at gain 2.5 and RC x0.75 the
+       quantizer input peaked at 5.4 codes at +50 uA and was called stable.
+     - overload at the fast corner
+     - A swing limit of +-4 codes at the quantizer input, with the real op-amps, is part of the
+       criterion.
+     - doc/loop_table.rst
