@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/dac_array.gds
 
-.PHONY: all rtl layout layout-png logic-bench test sim tables loop signoff check clean
+.PHONY: all rtl layout layout-png logic-bench test sim crossed tables loop signoff check clean
 
 all: rtl layout
 
@@ -58,6 +58,15 @@ sim: rtl layout
 	echo "sim: signoff sim exit status $$status; rows without a figure are listed in signoff/pending"
 	$(PYTHON) scripts/plot_sine.py $(SIM_OUT)/spec/sine/tt/codes.txt $(SIM_PLOT) "$(SIM_TITLE)"
 	@echo "sim: plot in $(SIM_PLOT)"
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI. The
+# crossing corners live in their own configuration, which `make check` does not run.
+CROSSED := ff_hot_low,ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh
+CROSSED_BENCHES := opamp1_loop opamp2_loop ladder_loop input_range noise dac_mismatch flash_thresholds
+
+crossed: rtl layout
+	$(SIGNOFF) sim signoff/crossed/korsense_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) \
+		--samples 2 --out build/crossed
 
 tables:
 	$(PYTHON) scripts/gmid_tables.py
