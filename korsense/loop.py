@@ -61,11 +61,19 @@ class Components:
     rz2: float
 
 
-def components(k2, a, b, c1=10e-12, c2=2e-12, unit_a=1.8e-6, step_v=0.125):
+def input_resistor(scaling_codes, full_scale_a=50e-6, termination_ohm=10e3, unit_a=1.8e-6):
+    """Per-side R1 that puts full scale at scaling_codes from mid code."""
+    r1 = (full_scale_a * termination_ohm / (scaling_codes * unit_a) - termination_ohm) / 2
+    if not r1 > 0:
+        raise ValueError(f"no input resistor gives {scaling_codes} codes at full scale")
+    return r1
+
+
+def components(k2, a, b, r1=40e3, c1=10e-12, c2=2e-12, unit_a=1.8e-6, step_v=0.125):
     """Per-side R and C from the loop coefficients; G = 2 I_u / step is the quantizer-to-current gain."""
     transconductance = 2 * unit_a / step_v
     r2 = transconductance * TS ** 2 / (k2 * c1 * c2)
-    return Components(r1=40e3, c1=c1, rz1=a * TS / c1, r2=r2, c2=c2, rz2=b * TS / c2)
+    return Components(r1=r1, c1=c1, rz1=a * TS / c1, r2=r2, c2=c2, rz2=b * TS / c2)
 
 
 @dataclass
@@ -135,3 +143,152 @@ def simulate(loop, amplitude, cycles, points, unit_errors=None, offset=0.0, phas
             x1 -= value * hold
         previous = level
     return codes[settle:]
+
+
+def expm(matrix):
+    """Matrix exponential by scaling and squaring of a Taylor series (small, dense matrices)."""
+    matrix = np.asarray(matrix, dtype=float)
+    norm = np.abs(matrix).sum(axis=1).max()
+    squarings = max(0, int(math.ceil(math.log2(norm))) + 1) if norm > 0 else 0
+    scaled = matrix / 2 ** squarings
+    result = np.eye(len(matrix))
+    term = np.eye(len(matrix))
+    for order in range(1, 20):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+@dataclass
+class Amplifier:
+    """Loaded op-amp as two poles: gbw_hz is gain times frequency, pole_hz where the phase is -135."""
+    gbw_hz: float
+    pole_hz: float
+    dc_gain: float = 3000.0
+
+
+@dataclass
+class Circuit:
+    """Per-side half circuit of both integrators, with real op-amps and the virtual-ground capacitance.
+
+    The input is a Norton current at VG1 of u unit currents behind R_T/2 + R1. The quantizer input is
+    V2 in codes (half a step per side). The RC factor moves every resistor and MIM capacitor by its
+    square root, and the ladder step with the resistors; the op-amps' own capacitance stays."""
+    parts: Components
+    amp1: Amplifier
+    amp2: Amplifier
+    rc_factor: float = 1.0
+    cp1: float = 0.5e-12
+    cp2: float = 0.15e-12
+    termination_ohm: float = 10e3
+    unit_a: float = 1.8e-6
+    step_v: float = 0.125
+    delay: float = 0.5
+    thresholds: tuple = tuple(i - 3.5 for i in range(LEVELS))
+
+    def matrices(self):
+        """State x = (VG1, VC1, stage1, V1, VG2, VC2, stage2, V2), inputs (u, d) in unit currents."""
+        for amp in (self.amp1, self.amp2):
+            if not (amp.gbw_hz > 0 and amp.pole_hz > 0 and amp.dc_gain > 0):
+                raise ValueError(f"op-amp needs a positive GBW, second pole and gain: {amp}")
+        f = math.sqrt(self.rc_factor)
+        p = self.parts
+        rs1 = (self.termination_ohm / 2 + p.r1) * f
+        c1, rz1 = p.c1 * f, p.rz1 * f
+        r2, c2, rz2 = p.r2 * f, p.c2 * f, p.rz2 * f
+        cp1, cp2 = self.cp1, self.cp2
+        a = np.zeros((8, 8))
+        b = np.zeros((8, 2))
+        for offset, rin, rz, c, cp, amp in ((0, rs1, rz1, c1, cp1, self.amp1), (4, r2, rz2, c2, cp2, self.amp2)):
+            g, vc, stage, out = offset, offset + 1, offset + 2, offset + 3
+            unity = 2 * math.pi * amp.gbw_hz
+            pole = 2 * math.pi * amp.pole_hz
+            # virtual ground: input resistor, feedback branch Rz in series with C
+            a[g, g] = -(1 / rin + 1 / rz) / cp
+            a[g, vc] = 1 / (rz * cp)
+            a[g, out] = 1 / (rz * cp)
+            a[vc, g] = 1 / (rz * c)
+            a[vc, vc] = -1 / (rz * c)
+            a[vc, out] = -1 / (rz * c)
+            # op-amp: integrating first stage with finite gain, then the second pole
+            a[stage, stage] = -unity / amp.dc_gain
+            a[stage, g] = -unity
+            a[out, stage] = pole
+            a[out, out] = -pole
+        # second integrator's input resistor from V1
+        a[4, 3] = 1 / (r2 * cp2)
+        b[0, 0] = self.unit_a / cp1
+        b[0, 1] = -self.unit_a / cp1
+        return a, b
+
+    def steps(self):
+        """Exact discretization over the two pieces of a clock (delay, then 1 - delay)."""
+        a, b = self.matrices()
+        pieces = []
+        for hold in (self.delay, 1 - self.delay):
+            augmented = np.zeros((10, 10))
+            augmented[:8, :8] = a * TS * hold
+            augmented[:8, 8:] = b * TS * hold
+            exponential = expm(augmented)
+            pieces.append((exponential[:8, :8], exponential[:8, 8:]))
+        return pieces
+
+    def int2_bandwidth_ratio(self):
+        """int2's own loop bandwidth (GBW times the feedback factor R2 / (R2 + Rz2)) over its
+        unity-gain frequency 1 / (2 pi R2 C2)."""
+        p = self.parts
+        loop_bandwidth = self.amp2.gbw_hz * p.r2 / (p.r2 + p.rz2)
+        return loop_bandwidth * 2 * math.pi * p.r2 * p.c2 * self.rc_factor
+
+    def volts_per_code(self):
+        """Half a ladder step, per side; the ladder span follows the sheet resistance."""
+        return self.step_v / 2 * math.sqrt(self.rc_factor)
+
+
+def simulate_circuit(circuit, amplitude, cycles, points, unit_errors=None, offset=0.0, phase=0.0,
+                     settle=512, noise_rms=0.0, seed=None):
+    """Output codes and peaks of the loop with real op-amps, for a sine of `cycles` periods in
+    `points` clocks plus an offset, in codes. The peaks are the quantizer input at the sampling
+    instants and also half way between them (codes), and V1 per side (volts).
+
+    The input is held over each half clock at its mid value; a hold is linear, so it shifts the
+    tone's phase and gain slightly and adds no distortion."""
+    units = np.ones(LEVELS) if unit_errors is None else 1 + np.asarray(unit_errors, dtype=float)
+    total = points + settle
+    omega = 2 * math.pi * cycles / points
+    (first_state, first_input), (second_state, second_input) = circuit.steps()
+    half_times = np.arange(total)[:, None] + np.array([circuit.delay / 2, (1 + circuit.delay) / 2])
+    drive = amplitude * np.sin(omega * half_times + phase) + offset
+    noise = np.random.default_rng(seed).normal(0.0, noise_rms, total) if noise_rms > 0 else np.zeros(total)
+    thresholds = np.asarray(circuit.thresholds)
+    volts_per_code = circuit.volts_per_code()
+    # DAC level for every pointer start and code, so the clock loop only looks it up
+    levels = np.empty((LEVELS, LEVELS + 1))
+    for start in range(LEVELS):
+        for code in range(LEVELS + 1):
+            chosen = np.array([(index - start) % LEVELS < code for index in range(LEVELS)])
+            levels[start, code] = 0.5 * (units[chosen].sum() - units[~chosen].sum())
+    first_drive = np.outer(drive[:, 0] + noise, first_input[:, 0])
+    second_drive = np.outer(drive[:, 1] + noise, second_input[:, 0])
+    first_dac, second_dac = first_input[:, 1], second_input[:, 1]
+    state = np.zeros(8)
+    previous = 0.0
+    codes = np.empty(total, dtype=np.int64)
+    peak_sampled = peak_between = peak_v1 = 0.0
+    for n in range(total):
+        y = state[7] / volts_per_code
+        code = int(np.count_nonzero(y > thresholds))
+        codes[n] = code
+        level = levels[n % LEVELS, code]
+        state = first_state @ state + first_drive[n] + first_dac * previous
+        middle = abs(state[7])
+        state = second_state @ state + second_drive[n] + second_dac * level
+        if n >= settle:
+            peak_sampled = max(peak_sampled, abs(y))
+            peak_between = max(peak_between, middle / volts_per_code)
+            peak_v1 = max(peak_v1, abs(state[3]))
+        previous = level
+    peaks = {"sampled": peak_sampled, "between": max(peak_sampled, peak_between), "v1_volts": peak_v1}
+    return codes[settle:], peaks
