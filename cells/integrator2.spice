@@ -1,7 +1,7 @@
 * korsense second integrator
 .subckt integrator2_rc V1P V1N VG2P VG2N V2P V2N VSS
 * loop coefficients, per side; the loop design script owns these values
-.param r2 = 62k c2 = 2p rz2 = 146k
+.param r2 = 51.25k c2 = 2p rz2 = 86.3k
 
 * res_high_po at w = 1 um is about 325 Ohm/um plus 380 Ohm of heads (tt)
 .param lr2 = {(r2 - 380) / 324.8} lrz2 = {(rz2 - 380) / 324.8}
