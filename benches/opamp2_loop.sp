@@ -1,55 +1,90 @@
 korsense opamp2 loop gain in the second integrator
 .include cells/integrator1.spice
 .include cells/integrator2.spice
+.include cells/dac.spice
+.include cells/flash.spice
 .options sparse reltol=1e-4
+.param dac_code = 4
 
-* supply and bench bias
-vdd1 VDD1 0 {vdd}
-vdd2 VDD2 0 {vdd}
-ib1 VDD1 IB1 10u
-ib2 VDD2 IB2 10u
-vocm1 ocm1s 0 dc 0.6
-rocm1 ocm1s OCM1 1k
-vocm2 ocm2s 0 dc 0.95 ac 0
-rocm2 ocm2s OCM2 1k
-vcm vcms 0 dc 0.55
-rvcm vcms VCM 1k
+* supply, opamp2 on its own source for its current
+vdd vdd 0 {vdd}
+vdd2 vdd2 0 {vdd}
 
-* sense input at zero current
-xterm IINP IINN VCM 0 termination
+* bench reference current through its source resistance, into the bias bank
+ibias vdd ibias_pin 10u
+rbias_source vdd ibias_pin 10meg
+xbias ibias_pin vcm ocm1 ocm2 ib1 ib2 iref dacg daccas isink vdd 0 bias
 
-* first integrator drives, with 150 fF per side standing in for the DAC outputs and NMOS sinks
-cdacp VG1P 0 150f
-cdacn VG1N 0 150f
-xint1 IINP IINN VG1P VG1N V1P V1N OCM1 IB1 VDD1 0 integrator1
+* sense input at zero current, replica's 1 MOhm and 1 pF per pin
+rinp iinp 0 1meg
+rinn iinn 0 1meg
+cinp iinp 0 1p
+cinn iinn 0 1p
+xterm iinp iinn vcm 0 termination
+
+* DAC at mid code with its clock stopped, and its NMOS sinks
+.include benches/dac_freeze.inc
+
+* first integrator drives
+xint1 iinp iinn vg1p vg1n v1p v1n ocm1 ib1 vdd 0 integrator1
 
 * second integrator, loop broken at the op-amp inputs
-xrc2 V1P V1N VG2P VG2N V2P V2N 0 integrator2_rc
-vinjp INP VG2P dc 0 ac 0
-vinjn INN VG2N dc 0 ac 0
-iinjp 0 INP dc 0 ac 0
-iinjn 0 INN dc 0 ac 0
-xop2 INP INN V2P V2N OCM2 IB2 VDD2 0 opamp2
+xrc2 v1p v1n vg2p vg2n v2p v2n 0 integrator2_rc
+vinjp inp vg2p dc 0 ac 0
+vinjn inn vg2n dc 0 ac 0
+iinjp 0 inp dc 0 ac 0
+iinjn 0 inn dc 0 ac 0
+xop2 inp inn v2p v2n ocm2x ib2 vdd2 0 opamp2
 
-* 8 x 15 fF per side standing in for the flash inputs
-cflp V2P 0 120f
-cfln V2N 0 120f
+* CMFB reference from the bank, with the bench's AC injection in series
+vocm2 ocm2x ocm2 dc 0 ac 0
+
+* the flash, clock held low through its driver's resistance
+xflash v2p v2n clk th0 th1 th2 th3 th4 th5 th6 th7 iref ocm2 vdd 0 flash
+rclk clk 0 1k
+
+* wire loads between blocks, as at the top level
+cw_vcm vcm 0 20f
+cw_vg1p vg1p 0 15f
+cw_vg1n vg1n 0 15f
+cw_v1p v1p 0 15f
+cw_v1n v1n 0 15f
+cw_v2p v2p 0 30f
+cw_v2n v2n 0 30f
+cw_clk clk 0 50f
+cth0 th0 0 2f
+cth1 th1 0 2f
+cth2 th2 0 2f
+cth3 th3 0 2f
+cth4 th4 0 2f
+cth5 th5 0 2f
+cth6 th6 0 2f
+cth7 th7 0 2f
 
 .control
 set num_threads=1
 op
-let cm_error_mv = 1000 * ((v(V2P) + v(V2N)) / 2 - v(OCM2))
+let cm_error_mv = 1000 * ((v(v2p) + v(v2n)) / 2 - v(ocm2))
 let supply_ua = -1e6 * i(vdd2)
+let vocm2_v = v(ocm2)
+let vg2_cm_v = (v(vg2p) + v(vg2n)) / 2
+let cmfb_tail_vds = v(xop2.cmt)
+let tail_vsd = v(vdd2) - v(xop2.tail)
 echo "cm_error_mv = $&cm_error_mv"
 echo "supply_ua = $&supply_ua"
+echo "vocm2_v = $&vocm2_v"
+echo "vg2_cm_v = $&vg2_cm_v"
+echo "cmfb_tail_vds_v = $&cmfb_tail_vds"
+echo "tail_vsd_v = $&tail_vsd"
 
 * voltage injection, differential
 alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = 1
 alter @vinjn[acphase] = 180
 ac dec 50 10k 3g
-let tv = -(v(VG2P) - v(VG2N)) / (v(INP) - v(INN))
-let gain = db((v(V2P) - v(V2N)) / (v(INP) - v(INN)))
+let tv = -(v(vg2p) - v(vg2n)) / (v(inp) - v(inn))
+let gain = db((v(v2p) - v(v2n)) / (v(inp) - v(inn)))
+let phase = 180 / pi * ph((v(v2p) - v(v2n)) / (v(inp) - v(inn)))
 * GBW as gain times frequency at 5 MHz, where the gain falls at 20 dB/decade;
 * the unity-gain crossing is printed too, but the Miller zero pushes it out.
 meas ac gain5 find gain at = 5e6
@@ -58,6 +93,16 @@ echo "gbw_mhz = $&gbw_mhz"
 meas ac funity when gain = 0 fall = 1
 let unity_gain_mhz = funity / 1e6
 echo "unity_gain_mhz = $&unity_gain_mhz"
+* second pole of a two-pole equivalent, from the open-loop phase at 100 MHz, near the loop
+* crossovers; a phase search can run off the sweep where the Miller zero holds the phase up
+meas ac phase100 find phase at = 100e6
+let lag = -phase100 - 90
+if lag > 0
+  let pole2_mhz = 100 / tan(lag * pi / 180)
+  echo "pole2_mhz = $&pole2_mhz"
+else
+  echo "open-loop phase above -90 degrees at 100 MHz, no pole2_mhz"
+end
 
 * current injection, differential
 alter @vinjp[acmag] = 0
@@ -86,13 +131,13 @@ else
 end
 echo "loop_crossover_mhz = $&fc_mhz"
 
-* common-mode loop, injected at the CMFB reference gate
+* common-mode loop, injected in series with the CMFB reference gate
 * With a differential error amplifier this equals series injection at the sense gate.
 alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
 alter @vocm2[acmag] = 1
 ac dec 50 10k 3g
-let cmloop = v(xop2.cms) / (v(OCM2) - v(xop2.cms))
+let cmloop = v(xop2.cms) / (v(ocm2x) - v(xop2.cms))
 let cmdb = db(cmloop)
 let cmph = 180 / pi * ph(cmloop)
 meas ac cmfc when cmdb = 0 fall = 1

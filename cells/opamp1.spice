@@ -2,16 +2,17 @@
 .subckt opamp1 VINP VINN VOUTP VOUTN VOCM IB VDD VSS
 
 * bias mirrors
-* NMOS mirror units at 1.7 uA/um and L = 4 (gm/ID 8 at tt), because the fold sinks' flicker
-* noise dominates the amplifier's and falls with area and gm/ID
-xmb0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmb1 pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmb2 pc IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* NMOS mirror units at 0.83 uA/um and L = 8 (gm/ID 8 at tt), because the fold sinks' flicker
+* noise dominates the amplifier's and falls as 1/L^2 at a fixed W/L
+xmb0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmb1 pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmb2 pc IB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * PMOS mirror units at 0.5 uA/um, L = 1 (gm/ID 17 at ss_cold, so VDSAT is 0.1 V)
 xmbp pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmbp2 nc pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* narrow cascode gate diodes leave 0.3 V on the top sources and 0.4 V on the fold sinks
-xmbpc pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* narrow cascode gate diodes leave 0.3 V on the top sources and 0.4 V on the fold sinks; the PMOS
+* one at W = 2 keeps its NMOS feed (xmb2) saturated at ss_cold, where W = 1.2 left it 0.13 V
+xmbpc pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbnc nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair, 50 uA each
@@ -24,8 +25,9 @@ xm2 foldn VINN tail tail sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600
 * fold sinks, 50 uA fixed plus 20 uA from the CMFB
 * The CMFB range of 0 to 40 uA covers the mirror errors at every corner, and the tail losing
 * current at ss_cold with a 0.7 V input.
-xm3p foldp IB VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xm3n foldn IB VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* L = 8 halves their flicker noise against L = 4 (5.4 to 2.9 uV each at the input, noise at ss_hot).
+xm3p foldp IB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=8 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xm3n foldn IB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=8 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xm4p foldp cmc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm4n foldn cmc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
@@ -62,12 +64,12 @@ xcsp VOUTP cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsn VOUTN cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * CMFB amplifier, 20 uA a side
-* A PMOS pair, because an NMOS pair has no headroom at a 0.6 V reference. Minimum-L devices at
-* 0.25 uA/um keep VSG near 0.9 V at ss_cold. The diodes are NMOS mirror units that mirror 1:1
-* into the fold sinks, and their 20 uA keeps the pole at cmc well above the CM crossover.
+* A PMOS pair, because an NMOS pair has no headroom at a 0.6 V reference. The bank's VOCM1 is
+* 0.63 V at ss_cold, where a standard pfet_01v8 pair needed 0.93 V of VSG and left the tail 70 mV
+* (in triode). Low-threshold devices at 0.5 uA/um give the tail 0.3 V there.
 xmct cmt pb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xmc1 cmc cms cmt cmt sky130_fd_pr__pfet_01v8 w=80 l=0.18 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xmc2 cmd VOCM cmt cmt sky130_fd_pr__pfet_01v8 w=80 l=0.18 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmc1 cmc cms cmt cmt sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmc2 cmd VOCM cmt cmt sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmcd1 cmc cmc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmcd2 cmd cmd VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .ends opamp1

@@ -44,9 +44,10 @@ xm9p VOUTP pb VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.5
 xm9n VOUTN pb VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * Miller compensation
-* Cc = 1.27 pF sets 20 MHz loaded GBW at ss_hot, Rz of about 2.3 kOhm nulls the right-half-plane zero
-xccp o1p zp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xccn o1n zn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* Cc = 0.98 pF sets 26 MHz loaded GBW at ss_hot, so int2's own loop stays five times its
+* unity-gain frequency with RC 25 % low at ff_cold. Rz of about 2.3 kOhm nulls the right-half-plane zero.
+xccp o1p zp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xccn o1n zn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrzp zp VOUTP VSS sky130_fd_pr__res_high_po w=1 l=6
 xrzn zn VOUTN VSS sky130_fd_pr__res_high_po w=1 l=6
 
