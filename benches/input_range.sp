@@ -3,6 +3,7 @@ korsense sense-pin voltages at full-scale input
 .include cells/dac.spice
 
 .param full_scale = 50u
+.param dac_code = 7
 
 vdd vdd 0 {vdd}
 ibias vdd ibias_pin 10u
@@ -21,24 +22,10 @@ xbias ibias_pin vcm vocm1 vocm2 ib1 ib2 iref dacg daccas isink vdd 0 bias
 xopamp2_load ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xladder_load iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* DAC held at code 7, the code nearest the mean at +50 uA; with the clock stopped each flip-flop's
-* master node is held through 10 kOhm so that the operating point keeps the code
-xdac sel_high sel_high sel_high sel_high sel_high sel_high sel_high sel_low 0 vg1n vg1p dacg daccas isink vdd 0 dac
-vsel_high sel_high 0 {vdd}
-vsel_low sel_low 0 0
-rhold0 sel_high xdac.xcell0.m1 10k
-rhold1 sel_high xdac.xcell1.m1 10k
-rhold2 sel_high xdac.xcell2.m1 10k
-rhold3 sel_high xdac.xcell3.m1 10k
-rhold4 sel_high xdac.xcell4.m1 10k
-rhold5 sel_high xdac.xcell5.m1 10k
-rhold6 sel_high xdac.xcell6.m1 10k
-rhold7 sel_low xdac.xcell7.m1 10k
-
-* a bench DC servo supplies the fraction of a code that the modulator would average out
-eservo servo 0 v1p v1n 1
-gservop vg1p 0 servo 0 1m
-gservon 0 vg1n servo 0 1m
+* DAC held at code 7, the code nearest the mean at +50 uA, and a DC servo for the fraction of a
+* code that the modulator would average out
+.include benches/dac_freeze.inc
+xservo v1p v1n vg1p vg1n dc_servo transconductance=1m
 
 .control
 set num_threads=1

@@ -1,7 +1,8 @@
-korsense front-end noise, DAC frozen at mid code
+korsense front-end noise, DAC frozen at mid code and at the code of +30 uA
 .include cells/integrator1.spice
 .include cells/integrator2.spice
 .include cells/dac.spice
+.param dac_code = 4
 
 * supply and bench bias current
 vdd vdd 0 {vdd}
@@ -23,50 +24,48 @@ xbias ibias_pin vcm vocm1 vocm2 ib1 ib2 iref dacg daccas isink vdd 0 bias
 * ladder current taken by a diode as the ladder would
 xladder_load iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* DAC at mid code with its clock stopped low: units 0 to 3 to IDACP, 4 to 7 to IDACN. With the
-* clock stopped each flip-flop's master latch is bistable, and the operating point search loses
-* a .nodeset, so each master node is held through 10 kOhm from a bench source.
-xdac vdd vdd vdd vdd 0 0 0 0 0 vg1n vg1p dacg daccas isink vdd 0 dac
-rhold0 vdd xdac.xcell0.m1 10k noisy=0
-rhold1 vdd xdac.xcell1.m1 10k noisy=0
-rhold2 vdd xdac.xcell2.m1 10k noisy=0
-rhold3 vdd xdac.xcell3.m1 10k noisy=0
-rhold4 0 xdac.xcell4.m1 10k noisy=0
-rhold5 0 xdac.xcell5.m1 10k noisy=0
-rhold6 0 xdac.xcell6.m1 10k noisy=0
-rhold7 0 xdac.xcell7.m1 10k noisy=0
-
-* Bench DC servos stand in for the modulator loop, which sets both integrators' DC through the
-* quantizer. They act below 1 mHz, so they leave the band's noise alone, and make none of their own.
-eservo1 servo1_in 0 v1p v1n 1
-rservo1 servo1_in servo1 1meg noisy=0
-cservo1 servo1 0 1000
-gservo1p vg1p 0 servo1 0 1m
-gservo1n 0 vg1n servo1 0 1m
-eservo2 servo2_in 0 v2p v2n 1
-rservo2 servo2_in servo2 1meg noisy=0
-cservo2 servo2 0 1000
-gservo2p v1p 0 servo2 0 100u
-gservo2n 0 v1n servo2 0 100u
+* DAC frozen at dac_code, and DC servos in place of the modulator loop
+.include benches/dac_freeze.inc
+xservo1 v1p v1n vg1p vg1n dc_servo transconductance=1m
+xservo2 v2p v2n v1p v1n dc_servo transconductance=100u
 
 .control
 set num_threads=1
+
+* Input current noise over the band, referred to volts on the specification's scale (10 kOhm,
+* 0.5 V at 50 uA), at mid code and then at +30 uA with the DAC at code 6
 op
 let vg1_cm = (v(vg1p) + v(vg1n)) / 2
-let v1_diff = v(v1p) - v(v1n)
 echo "vg1_cm_v = $&vg1_cm"
-echo "v1_offset_v = $&v1_diff"
-
-* Input-referred current noise over the band, turned into volts across the termination loaded
-* by both R1 (8.89 kOhm nominal)
 noise v(v1p, v1n) iin dec 40 1 40k
 setplot noise2
-let input_noise = 1e6 * inoise_total * 8888.89
-echo "input_noise_uv = $&input_noise"
-
-* spot density at 10 kHz
+let mid = 1e6 * inoise_total * 10e3
+echo "input_noise_mid_uv = $&mid"
+set mid_uv = "$&mid"
 noise v(v1p, v1n) iin lin 1 10k 10k
-let spot = 1e9 * inoise_spectrum * 8888.89
-echo "density_nv_10k = $&spot"
+let spot = 1e9 * inoise_spectrum * 10e3
+echo "density_mid_nv_10k = $&spot"
+
+alterparam dac_code = 6
+reset
+alter iin dc = 30u
+op
+let vg1_cm_30 = (v(vg1p) + v(vg1n)) / 2
+echo "vg1_cm_30ua_v = $&vg1_cm_30"
+noise v(v1p, v1n) iin dec 40 1 40k
+let high = 1e6 * inoise_total * 10e3
+echo "input_noise_30ua_uv = $&high"
+set high_uv = "$&high"
+noise v(v1p, v1n) iin lin 1 10k 10k
+let spot_high = 1e9 * inoise_spectrum * 10e3
+echo "density_30ua_nv_10k = $&spot_high"
+
+* the row takes the worse code
+let input_noise = $mid_uv
+let at_30ua = $high_uv
+if at_30ua > input_noise
+  let input_noise = at_30ua
+end
+echo "input_noise_uv = $&input_noise"
 .endc
 .end

@@ -2,11 +2,16 @@
 
 .subckt dac_sink IOUTP IOUTN ISINK VSS
 
-* Every device is 6/12 at 7.2 uA (gm/ID near 5.5, vdsat 0.23 to 0.38 V over the corners),
-* so the sinks stay saturated down to VG1 = 0.45 V. The area gives about 0.22 % current sigma
-* for each sink, and the low gm/ID keeps their noise below that of the four units they cancel.
-xdiode ISINK ISINK VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsinkp IOUTP ISINK VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsinkn IOUTN ISINK VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Each sink carries 7.2 uA through a 40 kOhm res_high_po source resistor (0.29 V at tt). With
+* gm R near 2.5 the device's own thermal and flicker noise falls by about 12 in power, and the
+* resistor's noise is below what an undegenerated sink made, because a sink's noise reaches the
+* input through R_T + 2 R1. The 12/12 devices run near vdsat 0.15 V, so a sink still holds
+* 0.1 V of margin at VG1 = 0.48 V (ff_cold). The diode side is degenerated the same way.
+xdiode ISINK ISINK sd VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsinkp IOUTP ISINK sp VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsinkn IOUTN ISINK sn VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrd sd VSS VSS sky130_fd_pr__res_high_po w=1 l=122
+xrp sp VSS VSS sky130_fd_pr__res_high_po w=1 l=122
+xrn sn VSS VSS sky130_fd_pr__res_high_po w=1 l=122
 
 .ends dac_sink
