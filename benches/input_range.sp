@@ -37,5 +37,11 @@ echo "pin_low_v = $&low"
 echo "pin_high_v = $&high"
 echo "vg1_cm_v = $&vg1"
 echo "vcm_v = $&v(vcm)"
+
+* saturation margin of the common-mode sinks
+let margin_p = @m.xdac.xsink.xsinkp.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xsink.xsinkp.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_n = @m.xdac.xsink.xsinkn.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xsink.xsinkn.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_margin = min(margin_p, margin_n)
+echo "sink_margin_v = $&sink_margin"
 .endc
 .end
