@@ -68,12 +68,19 @@ let vocm1_v = v(ocm1)
 let vg1_cm_v = (v(vg1p) + v(vg1n)) / 2
 let cmfb_tail_vsd = v(vdd1) - v(xop1.cmt)
 let tail_vsd = v(vdd1) - v(xop1.tail)
+* saturation margins (VDS - VDSAT) of the CMFB tail and the cascode-bias feed
+let cmfb_tail_margin = @m.xop1.xmct.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xmct.msky130_fd_pr__pfet_01v8[vdsat]
+let cascode_feed_margin = @m.xop1.xmb2.msky130_fd_pr__nfet_01v8[vds] - @m.xop1.xmb2.msky130_fd_pr__nfet_01v8[vdsat]
+let top_source_margin = @m.xop1.xm7p.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xm7p.msky130_fd_pr__pfet_01v8[vdsat]
 echo "cm_error_mv = $&cm_error_mv"
 echo "supply_ua = $&supply_ua"
 echo "vocm1_v = $&vocm1_v"
 echo "vg1_cm_v = $&vg1_cm_v"
 echo "cmfb_tail_vsd_v = $&cmfb_tail_vsd"
 echo "tail_vsd_v = $&tail_vsd"
+echo "cmfb_tail_margin_v = $&cmfb_tail_margin"
+echo "cascode_feed_margin_v = $&cascode_feed_margin"
+echo "top_source_margin_v = $&top_source_margin"
 
 * voltage injection, differential
 alter @vinjp[acmag] = 1

@@ -10,9 +10,10 @@ xmb2 pc IB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=
 * PMOS mirror units at 0.5 uA/um, L = 1 (gm/ID 17 at ss_cold, so VDSAT is 0.1 V)
 xmbp pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmbp2 nc pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* narrow cascode gate diodes leave 0.3 V on the top sources and 0.4 V on the fold sinks; the PMOS
-* one at W = 2 keeps its NMOS feed (xmb2) saturated at ss_cold, where W = 1.2 left it 0.13 V
-xmbpc pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* narrow cascode gate diodes leave 0.3 V on the top sources and 0.4 V on the fold sinks. The PMOS
+* one sets pc, which shares the headroom between its NMOS feed (xmb2) and the top sources: at
+* ss_cold, W = 1.2 left xmb2 in triode, and W = 3 leaves 74 mV to xmb2 and 47 mV to xm7.
+xmbpc pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmbnc nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair, 50 uA each
