@@ -3,6 +3,7 @@
 Time is in clock periods and signals are in DAC codes: an input of u codes moves the mean code by u,
 and the quantizer thresholds sit at i - 3.5 for i = 0..7 around mid code 4.
 """
+import bisect
 import math
 from dataclasses import dataclass
 
@@ -270,25 +271,35 @@ def simulate_circuit(circuit, amplitude, cycles, points, unit_errors=None, offse
         for code in range(LEVELS + 1):
             chosen = np.array([(index - start) % LEVELS < code for index in range(LEVELS)])
             levels[start, code] = 0.5 * (units[chosen].sum() - units[~chosen].sum())
+    # one step a clock: the second half applied after the first, and V2 half way read from row 7
     first_drive = np.outer(drive[:, 0] + noise, first_input[:, 0])
     second_drive = np.outer(drive[:, 1] + noise, second_input[:, 0])
-    first_dac, second_dac = first_input[:, 1], second_input[:, 1]
+    clock_state = second_state @ first_state
+    clock_drive = first_drive @ second_state.T + second_drive
+    previous_dac = second_state @ first_input[:, 1]
+    level_dac = second_input[:, 1]
+    middle_row, middle_drive, middle_dac = first_state[7], first_drive[:, 7].tolist(), float(first_input[7, 1])
+    threshold_list = sorted(float(value) for value in thresholds)
+    level_table = levels.tolist()
+    scale = 1 / volts_per_code
     state = np.zeros(8)
     previous = 0.0
-    codes = np.empty(total, dtype=np.int64)
+    codes = [0] * total
     peak_sampled = peak_between = peak_v1 = 0.0
     for n in range(total):
-        y = state[7] / volts_per_code
-        code = int(np.count_nonzero(y > thresholds))
+        y = float(state[7]) * scale
+        code = bisect.bisect_left(threshold_list, y)
         codes[n] = code
-        level = levels[n % LEVELS, code]
-        state = first_state @ state + first_drive[n] + first_dac * previous
-        middle = abs(state[7])
-        state = second_state @ state + second_drive[n] + second_dac * level
+        level = level_table[n % LEVELS][code]
         if n >= settle:
+            middle = float(middle_row @ state) + middle_drive[n] + middle_dac * previous
             peak_sampled = max(peak_sampled, abs(y))
-            peak_between = max(peak_between, middle / volts_per_code)
-            peak_v1 = max(peak_v1, abs(state[3]))
+            peak_between = max(peak_between, abs(middle) * scale)
+            peak_v1 = max(peak_v1, abs(float(state[3])))
+        state = clock_state @ state
+        state += clock_drive[n]
+        state += previous_dac * previous + level_dac * level
         previous = level
+    codes = np.array(codes, dtype=np.int64)
     peaks = {"sampled": peak_sampled, "between": max(peak_sampled, peak_between), "v1_volts": peak_v1}
     return codes[settle:], peaks
