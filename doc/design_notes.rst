@@ -17,6 +17,23 @@ A clean tone showed a spur at -106 dBc.
   numpy's hanning() is the symmetric window, which leaks a coherent tone into its neighbours. The
   spectrum code uses the periodic Hann window, with which a coherent tone falls exactly in three bins.
 
+The loop script's RC spread overloaded a sound loop.
+  The first circuit model of the loop scaled every resistor and every capacitor by the RC factor,
+  so x0.75 moved each time constant by 0.56, and it kept the ladder step fixed. Gain 2.0 then
+  overloaded at RC x0.75 at +50 uA: the quantizer input reached 10 codes with 1 GHz op-amps and
+  over 500 codes with opamp2's own bandwidth. With each element moved by the square root of the
+  factor and the ladder step following the resistors, the model reproduces the ideal loop's codes
+  at x0.8 (tests/test_loop.py), and the same case with the ff_cold op-amps peaks at 4.7 codes.
+
+The swing limit cannot hold at 110 % of full scale.
+  At 3.4 codes a DC input of 110 % sits at 3.74 codes, and the shaped quantization error adds up
+  to about a code at the quantizer input. Every candidate between gain 2.0 and 2.5 and 3.3 to
+  3.5 codes peaks above the flash's 4 codes there (make loop). The chosen loop, gain 2.0 at 3.3
+  codes, peaks at 4.3 codes at full scale and RC x1.0, and at ff_cold with RC x0.75 at 5.3 codes
+  at full scale and 6.5 codes at 110 %. The mean code still follows the input there in the model,
+  but int2 and the flash run past their range, which the transistor benches have not yet been run
+  at. Gain 2.0 at 3.4 codes reached 7.8 codes at 110 %, one reason for 3.3. This is still open.
+
 Logic co-simulation
 -------------------
 
@@ -43,9 +60,60 @@ The first noise estimate read 219 uV.
   so the DAC gate line's flicker noise reached the output differentially. The noise bench now holds
   each master node through 10 kOhm from a bench source.
 
-The noise estimate is still over the specification's 30 uV (34.3 uV at ss_hot in the CI run of the
-noise bench). Over 100 Hz to 40 kHz the two common-mode sinks gave about half of the output noise and
-opamp1's folding sinks most of the rest, so both need lower gm/ID or longer devices.
+The noise bench read 11 % low.
+  It referred the input current noise to the termination loaded by both R1 (8.89 kOhm), where the
+  specification's scale is 10 kOhm (0.5 V at 50 uA). It now multiplies by 10 kOhm, and runs with
+  the DAC frozen at mid code and at code 6 with +30 uA in, because the DAC gate line's noise
+  cancels only at mid code. The row takes the worse of the two.
+
+The common-mode sinks gave 31.5 uV on their own.
+  Undegenerated 6/12 sinks at gm/ID 5.5 (ss_hot, mid code, R1 = 35.85 kOhm). Each sink now has a
+  40 kOhm res_high_po source resistor (0.29 V at tt), which brings the pair to 10.0 uV, resistors
+  included (10.4 uV at R1 = 37.09 kOhm). A 40/20 sink cut that to 8.3 uV but its channel charge at VG1 cost opamp1 8 degrees
+  of phase margin at tt (opamp1_loop), and a 20/20 sink kept only 4 mV out of triode at ss_hot
+  with +50 uA (input_range), so the sinks are 24/6.
+
+opamp1's folding sinks were the amplifier's largest source.
+  At L = 4 each gave 5.4 uV. L = 8 at the same W/L gives 2.7 uV (noise, ss_hot).
+
+The DAC reference dominates at +30 uA.
+  With six units on one side, noise on the DAC gate line reaches the output as four units' worth,
+  and 31.1 uV of the 37.6 uV total comes from the bias bank's DAC reference mirror (xndac and its
+  diode xnin). The mid-code figure is 19.6 uV. A low-pass on the reference mirror's gate, or more
+  area there, is needed; the bank's DAC part is outside the front end. This is still open.
+
+The largest contributors at ss_hot are below (`signoff sim signoff/korsense.toml noise --corner
+ss_hot`, schematic, an estimate from .noise; per-device shares from the same deck with ngspice's
+noise summary). Each figure is input-referred over 1 Hz to 40 kHz on the 10 kOhm scale, and the
+groups add in power.
+
+=====================================  ========  =======  =============
+Contributor                            Mid code  +30 uA   Flicker share
+=====================================  ========  =======  =============
+Bias bank DAC reference (xndac, xnin)  0         31.1 uV  40 %
+DAC units, eight                       10.8 uV   13.1 uV  7 %
+Common-mode sinks with resistors       10.4 uV   10.3 uV
+  sink devices, each                   5.5 uV    5.5 uV   73 %
+  40 kOhm source resistors, each       4.9 uV    4.9 uV   none (poly)
+opamp1                                 9.8 uV    10.3 uV
+  input pair, each                     4.2 uV             96 %
+  CMFB folding sinks xm4, each         3.3 uV             94 %
+  folding sinks xm3, each              2.7 uV             80 %
+  top sources xm7, each                2.6 uV             92 %
+R1, 37.09 kOhm res_high_po, both       7.5 uV    7.5 uV   none (poly)
+Termination, 10 kOhm res_high_po       2.7 uV    2.7 uV   none (poly)
+Rz1, opamp2 and int2 resistors         0.2 uV    0.2 uV
+Total                                  19.6 uV   37.6 uV
+=====================================  ========  =======  =============
+
+The poly resistors make noise in .noise: R1, the termination and the sink resistors are all in the
+table with their thermal noise.
+
+Against the 15 uV design target, the DAC units, R1 and the sink resistors alone give 14.8 uV at
+I_u = 1.8 uA. DAC-side noise referred to the input goes as 1/sqrt(I_u) at a fixed scaling, and R1's
+as sqrt(R1). Scaled from the table, with opamp1 unchanged, I_u = 4.0 uA (R1 = 13.9 kOhm at 3.3
+codes, unit halves 44 um wide at L = 15, the same current density) gives about 15.0 uV at mid code,
+and 4.2 uA (47 um) about 14.8 uV.
 
 Op-amps and integrators
 -----------------------
@@ -81,6 +149,28 @@ Phase margin fell below 60 degrees with the RC values 30 % high.
 opamp1 flicker noise was twice its budget.
   L = 1 NMOS folding sinks gave 32.6 uV at the op-amp input. L = 4 at gm/ID 8 brought it to 16.3 uV,
   still above the plan's 8 uV.
+
+opamp1's CMFB tail was in triode at ss_cold.
+  With the bias bank's own VOCM1 (0.633 V at ss_cold) the standard-threshold CMFB pair needed
+  0.93 V of VSG and left the tail 71 mV against 102 mV of VDSAT (29 of 40 uA). The pair is now
+  pfet_01v8_lvt, W = 40, L = 0.35, and the tail keeps 0.30 V of margin (opamp1_loop, ss_cold).
+
+opamp1's cascode-bias feed was in triode at ss_cold.
+  The W = 1.2 PMOS diode put pc at 0.13 V, under the 0.16 V VDSAT of its NMOS feed xmb2. Widening
+  the diode raises pc but takes the same headroom from the top sources. W = 3 leaves 74 mV to xmb2
+  and 47 mV to the top sources at ss_cold (opamp1_loop).
+
+The second-pole search ran off the sweep.
+  The loop benches first found the op-amp's second pole where the open-loop phase passed -135
+  degrees. The Miller zero holds opamp2's phase above that up to 3 GHz at ff_cold, so the measure
+  failed and the bench printed nothing. The benches now take the phase at 100 MHz, near the loop
+  crossovers, and print pole2_mhz only where it lags by more than 90 degrees.
+
+int2 was too slow for out-of-band gain 2.0 with C1 = 10 pF.
+  R2 C2 shrinks as k2 grows, to 0.52 Ts, and int2's own loop (opamp2 at 21 MHz at ss_hot, feedback
+  factor R2 / (R2 + Rz2) = 0.23) reached only 1.5 times its unity-gain frequency. C1 is now 5 pF, which
+  doubles R2 C2, and opamp2's Cc is 0.98 pF (26.9 MHz at ss_hot). The lowest ratio over the corners
+  is 8.4 (make loop).
 
 Loop phase unwrapping jumped by 360 degrees.
   The continuous-phase function of ngspice wraps in places, so the loop benches use the wrapped phase

@@ -23,6 +23,8 @@ TONE_BINS = (29, 61, 127)
 DAC_SEEDS = range(1, 11)
 SWING_LIMIT_CODES = 4.0
 INT2_BANDWIDTH_RATIO = 5.0
+# ten seeds scatter the worst SFDR by about this much, so closer candidates count as equal
+SFDR_SCATTER_DB = 1.0
 
 # Loaded op-amps per corner, schematic, from `signoff sim signoff/korsense.toml opamp1_loop` and
 # opamp2_loop at each corner: gbw_mhz, and pole2_mhz from the open-loop phase at 100 MHz. opamp1's
@@ -30,9 +32,9 @@ INT2_BANDWIDTH_RATIO = 5.0
 # no pole2_mhz, and the model puts its second pole at 1 GHz.
 AMPLIFIERS = {
     "tt": ((73.5, 1000.0), (35.9, 299.9)),
-    "ss_cold": ((82.0, 1000.0), (38.3, 1146.0)),
+    "ss_cold": ((82.0, 1000.0), (38.4, 1138.0)),
     "ss_hot": ((56.4, 1000.0), (26.9, 238.4)),
-    "ff_cold": ((96.0, 1000.0), (46.6, 354.5)),
+    "ff_cold": ((95.7, 1000.0), (46.6, 354.5)),
 }
 AMPLIFIER_RUN = "opamp1_loop and opamp2_loop at each corner, schematic"
 CORNER_RC_FACTORS = {"tt": 1.0, "ss_cold": 1.3, "ss_hot": 1.3, "ff_cold": 0.75}
@@ -40,8 +42,8 @@ CORNER_RC_FACTORS = {"tt": 1.0, "ss_cold": 1.3, "ss_hot": 1.3, "ff_cold": 0.75}
 # Input noise of the design, .noise estimate at ss_hot on the specification's 10 kOhm scale
 # (`signoff sim signoff/korsense.toml noise --corner ss_hot`, DAC at mid code). The bench's figure at
 # +30 uA is larger, but that part is the DAC reference's noise times the code, not an additive noise.
-DESIGN_NOISE_UV = 19.1
-NOISE_RUN = "noise, ss_hot, schematic"
+DESIGN_NOISE_UV = 19.6
+NOISE_RUN = "noise at ss_hot, mid code, schematic"
 
 # RC factor and op-amp corner of each spectrum condition: resistors and capacitors run high at the
 # slow corners and low at the fast one.
@@ -92,8 +94,8 @@ def tone_run(job):
 def table(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(f"{cell:<{width}}" for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(f"{cell:<{width}}" for cell, width in zip(row, widths)) for row in rows]
+    lines = [rule, "  ".join(f"{cell:<{width}}" for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(f"{cell:<{width}}" for cell, width in zip(row, widths)).rstrip() for row in rows]
     return lines + [rule, ""]
 
 
@@ -115,11 +117,11 @@ def main():
         tones = dict(zip(tone_jobs, pool.map(tone_run, tone_jobs)))
     child_cpu = sum(os.times()[2:4])
 
-    # candidates
+    # candidates, with the swing over each corner at its own RC factor
     summary = []
     for candidate in CANDIDATES:
-        peaks = [max(swings[job]["sampled"] for job in swing_jobs if job[0] == candidate and job[3] == level)
-                 for level in levels]
+        peaks = [max(swings[(candidate, corner, factor, level)]["sampled"]
+                     for corner, factor in CORNER_RC_FACTORS.items()) for level in levels]
         sfdr = {condition: min(tones[job]["sfdr_db"] for job in tone_jobs
                                if job[0] == candidate and job[1:3] == condition)
                 for condition in SPECTRUM_CONDITIONS}
@@ -127,7 +129,9 @@ def main():
                         for corner, factor in CORNER_RC_FACTORS.items())
         summary.append((candidate, peaks, sfdr, bandwidth))
     eligible = [row for row in summary if row[3] >= INT2_BANDWIDTH_RATIO] or summary
-    chosen = max(eligible, key=lambda row: (round(min(row[2].values()), 1), -row[0][0], -abs(row[0][1] - 3.4)))[0]
+    best = max(min(row[2].values()) for row in eligible)
+    close = [row for row in eligible if min(row[2].values()) >= best - SFDR_SCATTER_DB]
+    chosen = min(close, key=lambda row: (row[1][1], row[0][0]))[0]
 
     (d1, d2), (k0, k1, k2), (a, b), parts = design(*chosen)
     lines = [
@@ -154,14 +158,17 @@ def main():
     lines += [
         f"SFDR is the worst of {len(DAC_SEEDS)} DAC seeds at {100 * UNIT_SIGMA:.1f} % unit sigma and -6 dBFS tones in",
         f"bins {', '.join(map(str, TONE_BINS))} of {spectrum.POINTS}, with {DESIGN_NOISE_UV:.1f} uV of input noise",
-        f"({NOISE_RUN}). The peak is the largest quantizer input at the sampling instants, over every",
-        f"corner's op-amps and RC x{', x'.join(map(str, SWING_RC_FACTORS))}, at a DC input of full scale and of 110 %;",
-        f"the flash's range is {SWING_LIMIT_CODES:.0f} codes. The int2 BW ratio is int2's own loop bandwidth over",
-        "its unity-gain frequency, the lowest of tt at RC x1.0, the ss corners at x1.3 and ff_cold at",
-        f"x0.75 (at least {INT2_BANDWIDTH_RATIO:.0f}).",
+        f"({NOISE_RUN}). The peak is the largest quantizer input at the sampling instants at a DC",
+        "input of full scale and of 110 %, over the corners with RC x1.0 at tt, x1.3 at ss_cold and",
+        f"ss_hot and x0.75 at ff_cold; the flash's range is {SWING_LIMIT_CODES:.0f} codes. The int2 BW ratio is",
+        "int2's own loop bandwidth over its unity-gain frequency, the lowest over the same corners",
+        f"(at least {INT2_BANDWIDTH_RATIO:.0f}).",
         "",
-        f"Chosen: out-of-band gain {chosen[0]} at {chosen[1]} codes, the best worst-case SFDR (ties go to",
-        "the lower gain).",
+        f"Chosen: out-of-band gain {chosen[0]} at {chosen[1]} codes. Candidates whose worst SFDR is within",
+        f"{SFDR_SCATTER_DB:.0f} dB of the best (the scatter of ten seeds) count as equal, and of those the",
+        "lowest peak at 110 % wins, then the lower gain. No candidate keeps the quantizer input within",
+        f"{SWING_LIMIT_CODES:.0f} codes at 110 % of full scale: the input itself is then 3.6 to 3.9 codes,",
+        "and the shaped quantization error adds up to about a code at the quantizer input.",
         "",
         f"NTF = (1 - z^-1)^2 / (1 {d1:+.4f} z^-1 {d2:+.4f} z^-2).",
         f"Loop coefficients for an NRZ pulse delayed by half a clock: k0 = {k0:.4f}, k1 = {k1:.4f},",
@@ -179,8 +186,9 @@ def main():
     lines += table(["corner", "opamp1", "opamp2"], [[corner, f"{g1:.1f}, {p1:.0f}", f"{g2:.1f}, {p2:.0f}"]
                                                  for corner, ((g1, p1), (g2, p2)) in AMPLIFIERS.items()])
 
-    lines += ["Swing of the chosen loop: mean input and the peak of the quantizer input at the sampling",
-              "instants and half way between them (codes from mid scale), and the peak of V1 per side:", ""]
+    lines += ["Swing of the chosen loop at every corner and RC factor: mean input and the peak of the",
+              "quantizer input at the sampling instants and half way between them (codes from mid",
+              "scale), and the peak of V1 per side:", ""]
     rows = []
     for corner in AMPLIFIERS:
         for factor in SWING_RC_FACTORS:

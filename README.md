@@ -69,7 +69,7 @@ reason.
 | CODE[3:0] | output | number of comparators that tripped, 0 to 8, registered on CLK falling |
 
 The ideal mean code for a DC input current I is 4 + I R_T / ((R_T + 2 R1) I_u) with R_T = 10 kΩ,
-R1 = 35.85 kΩ and I_u = 1.8 uA, so +50 uA reads 7.400 and -50 uA reads 0.600.
+R1 = 37.09 kΩ and I_u = 1.8 uA, so +50 uA reads 7.300 and -50 uA reads 0.700.
 
 ## Using it
 
