@@ -91,6 +91,19 @@ def tone_run(job):
     return spectrum.band_metrics(codes, tone_bin)
 
 
+def choose(summary):
+    """The candidate of rows (candidate, (peak at full scale, peak at 110 %), SFDR by condition,
+    int2 ratio) with the best worst SFDR, taking those within the seed scatter of it as equal and
+    then the lowest peak at 110 % and the lower gain. Rows short of the int2 ratio are left out
+    while any other row meets it."""
+    if not summary:
+        raise ValueError("no candidates")
+    eligible = [row for row in summary if row[3] >= INT2_BANDWIDTH_RATIO] or summary
+    best = max(min(row[2].values()) for row in eligible)
+    close = [row for row in eligible if min(row[2].values()) >= best - SFDR_SCATTER_DB]
+    return min(close, key=lambda row: (row[1][1], row[0][0]))[0]
+
+
 def table(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
@@ -128,10 +141,7 @@ def main():
         bandwidth = min(circuit(candidate, corner, factor).int2_bandwidth_ratio()
                         for corner, factor in CORNER_RC_FACTORS.items())
         summary.append((candidate, peaks, sfdr, bandwidth))
-    eligible = [row for row in summary if row[3] >= INT2_BANDWIDTH_RATIO] or summary
-    best = max(min(row[2].values()) for row in eligible)
-    close = [row for row in eligible if min(row[2].values()) >= best - SFDR_SCATTER_DB]
-    chosen = min(close, key=lambda row: (row[1][1], row[0][0]))[0]
+    chosen = choose(summary)
 
     (d1, d2), (k0, k1, k2), (a, b), parts = design(*chosen)
     lines = [

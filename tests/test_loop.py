@@ -141,13 +141,44 @@ def test_missing_amplifier_fails():
         loop.simulate_circuit(circuit, 0.0, 0, 64)
 
 
-def test_design_noise_in_codes():
+def design_script():
     import importlib.util
     from pathlib import Path
     path = Path(__file__).resolve().parent.parent / "scripts" / "loop_design.py"
     spec = importlib.util.spec_from_file_location("loop_design", path)
     design = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(design)
+    return design
+
+
+def test_design_noise_in_codes():
+    design = design_script()
     # 15 uV in 40 kHz on the 10 kOhm scale: one code is 0.5 V / 3.4, the band is 1/128 of fs/2
     assert design.noise_codes(15.0, 3.4) == pytest.approx(15e-6 * 3.4 / 0.5 * np.sqrt(128), rel=1e-9)
     assert design.noise_codes(15.0, 3.4) == pytest.approx(1.154e-3, rel=1e-3)
+
+
+def candidate_row(gain, scaling, peak_110, worst_sfdr, ratio=8.0):
+    return (gain, scaling), (4.0, peak_110), {"tt": worst_sfdr + 1.0, "ff_cold": worst_sfdr}, ratio
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_choice_takes_the_best_worst_sfdr(reverse):
+    choose = design_script().choose
+    rows = [candidate_row(2.0, 3.4, 5.0, 86.0), candidate_row(2.5, 3.4, 9.0, 88.0)]
+    assert choose(rows[::-1] if reverse else rows) == (2.5, 3.4)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_choice_within_the_scatter_takes_the_lower_swing(reverse):
+    choose = design_script().choose
+    rows = [candidate_row(2.0, 3.5, 10.9, 86.6), candidate_row(2.0, 3.3, 6.5, 86.0)]
+    assert choose(rows[::-1] if reverse else rows) == (2.0, 3.3)
+
+
+def test_choice_skips_a_slow_second_integrator():
+    choose = design_script().choose
+    rows = [candidate_row(2.5, 3.4, 5.0, 90.0, ratio=3.9), candidate_row(2.0, 3.4, 6.0, 86.0)]
+    assert choose(rows) == (2.0, 3.4)
+    with pytest.raises(ValueError):
+        choose([])
