@@ -30,9 +30,11 @@ The swing limit cannot hold at 110 % of full scale.
   to about a code at the quantizer input. Every candidate between gain 2.0 and 2.5 and 3.3 to
   3.5 codes peaks above the flash's 4 codes there (make loop). The chosen loop, gain 2.0 at 3.3
   codes, peaks at 4.3 codes at full scale and RC x1.0, and at ff_cold with RC x0.75 at 5.3 codes
-  at full scale and 6.5 codes at 110 %. The mean code still follows the input there in the model,
-  but int2 and the flash run past their range, which the transistor benches have not yet been run
-  at. Gain 2.0 at 3.4 codes reached 7.8 codes at 110 %, one reason for 3.3. This is still open.
+  at full scale and 6.5 codes at 110 %. The mean code still follows the input there, in the model
+  and on transistors: dc_transfer at ff_cold (schematic, `--at iin_ua=50` and 55) reads -0.45 % FS
+  at +50 uA and -0.68 % FS at +55 uA, with at most six clocks in a row at code 8. V2 itself is not
+  saved by that bench, so int2's swing on transistors is not measured yet. Gain 2.0 at 3.4 codes
+  reached 7.8 codes at 110 % in the model, one reason for 3.3. This is still open.
 
 Logic co-simulation
 -------------------
