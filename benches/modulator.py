@@ -21,8 +21,8 @@ PERIOD = 1 / 10.24e6
 OPTIONS = "method=trap reltol=5e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-14 klu"
 PRINT_STEP = 5e-9
 MAX_STEP = 5e-9
-# clocks between reset and the first recorded code, which then comes 7 us after power-up
-SETTLE = 55
+# clocks between reset and the first recorded code, which then comes 4.5 us after power-up
+SETTLE = 30
 LEVELS = ["integrator1", "integrator2", "flash", "dac", "korsense_top"]
 
 

@@ -28,9 +28,9 @@ Transfer
 
 The mean code for a DC input current I is
 
-   code = 4 + I R_T / ((R_T + 2 R1) I_u),  with R_T = 10 kΩ, R1 = 40 kΩ, I_u = 1.8 uA,
+   code = 4 + I R_T / ((R_T + 2 R1) I_u),  with R_T = 10 kΩ, R1 = 37.09 kΩ, I_u = 1.8 uA,
 
-so one code is 16.2 uA of input, +50 uA reads 7.086 and -50 uA reads 0.914. The gain rests on the
+so one code is 15.2 uA of input, +50 uA reads 7.300 and -50 uA reads 0.700. The gain rests on the
 ratio of the termination to R1, both res_high_po of the same width, and on the DAC mirror ratio from
 the 10 uA bias current.
 

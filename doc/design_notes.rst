@@ -264,9 +264,12 @@ With the clock stopped, the loop started railed.
   0 for about 35 clocks at -40 uA (signoff sim dc_transfer at tt, 30 settling clocks), because the
   first integrator recovers at only (1.53 I_u) / C1 once the DAC is at code 0, and the recorded
   mean read 1.2 % FS off. The DC and sine benches now run the clock from 1 us after the supply, with
-  reset released half a microsecond later, and record from 55 clocks after reset, 7 us after
-  power-up. At -40 uA the 200-code window mean is steady from about 45 clocks after reset at tt and
-  ss_cold (signoff sim dc_transfer --corner tt,ss_cold).
+  reset released half a microsecond later, so the loop is closed while the gate line comes up.
+  With C1 at 10 pF the 200-code window mean at -40 uA was steady from about 45 clocks after reset
+  at tt and ss_cold (signoff sim dc_transfer --corner tt,ss_cold). With C1 at 5 pF after the loop
+  re-plan it is steady from about 25 clocks after reset at every corner and input, within 0.005
+  of a code (signoff sim dc_transfer at the four corners, window starts from 20 to 60 clocks), so
+  the record starts 30 clocks after reset, 4.5 us after power-up.
 
 The whole modulator cost far more than the plan's 0.85 s a clock.
   It has about 540 transistors, and ngspice spent about 12 ms of CPU on each timepoint, 70 % of it

@@ -53,9 +53,10 @@ the plan as written, and the design carries the fix.
    * - The model SFDR row has little margin: worst of ten seeds at 0.3 % sits at 81 to 87 dB, and the
        loop's own tones at 83.5 to 92.6 dB.
      - may block model_sfdr
-     - The loop script runs the model rows on the ideal-circuit loop before sizing. With the chosen
-       NTF (out-of-band gain 1.5) and scaling it gives a worst SFDR of 83.8 to 85.5 dB, so the case
-       still holds; see the loop table.
+     - The loop script runs the model rows on a circuit model of the loop before sizing. The first
+       NTF (out-of-band gain 1.5) gave a worst SFDR of 83.8 to 85.5 dB there, so the NTF was chosen
+       again (next table). Out-of-band gain 2.0 at 3.3 codes gives 86.2 dB with loaded op-amps and
+       19.6 uV of input noise.
      - model_sfdr, not built yet (signoff/pending); doc/loop_table.rst
    * - Start-up could pass a stuck loop: an unreset pointer leaves SEL unknown, a railed loop averages
        to a good common mode, and a late clock leaves the DAC latches in a power-up state.
