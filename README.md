@@ -62,7 +62,7 @@ reason.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V, one domain for analog and logic |
-| IINP, IINN | input | sense current, ±50 uA differential, terminated inside the IP; pins sit at VCM ± 0.22 V (VCM about 0.55 V) at full scale |
+| IINP, IINN | input | sense current, ±50 uA differential, terminated inside the IP; at full scale the pins stay between 0.30 V and 0.88 V over the corners |
 | IBIAS | input | 10 uA reference current sunk by the IP |
 | CLK | input | 10.24 MHz clock, 50 % duty |
 | RST_N | input | asynchronous active-low reset of the logic; hold it low until VDD and CLK are stable |
@@ -75,8 +75,10 @@ R1 = 37.09 kΩ and I_u = 1.8 uA, so +50 uA reads 7.300 and -50 uA reads 0.700.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole modulator on transistors at tt: mean codes at three DC inputs, the gain error of a -6 dBFS sine, and doc/sine_tt.png |
+| `make sim` | the whole modulator on transistors at tt: mean codes at three DC inputs, the gain error of a -6 dBFS sine, and doc/sine_tt.png; a progress line every minute |
 | `make check` | the Python tests, then `signoff run` on every configuration in signoff/, then the pending list |
+| `make layout` | the drawn DAC unit array from its Magic script (build/layout/dac_array.gds); `make layout-png` draws doc/dac_array_layout.png |
+| `make crossed` | each block's shortest bench at the crossings of the supply, temperature, device and passive ranges (signoff/crossed), outside CI |
 | `make loop` | the loop design table (doc/loop_table.rst) |
 | `make tables` | gm/ID and inverter delay tables of the kit's nfet_01v8 and pfet_01v8 (build/tables) |
 
@@ -84,9 +86,11 @@ CI runs `.ci/run`, which installs the Python packages in requirements.txt and ru
 
 ## Sign-off
 
-The project needs the `signoff` tool (`signoff help`) with ngspice, Icarus Verilog and the SKY130
-PDK under `$PDK_ROOT`. `signoff run signoff/korsense.toml` simulates every bench at the corners in
-signoff/korsense.limits.toml and holds each figure to its limit. Only a run whose last line is
+The project needs the `signoff` tool (`signoff help`) with ngspice, Icarus Verilog, Magic, Netgen,
+KLayout and the SKY130 PDK under `$PDK_ROOT`. `signoff run signoff/korsense.toml` simulates every
+bench at the corners in signoff/korsense.limits.toml, with the extracted DAC unit array in place of
+its schematic, and holds each figure to its limit. `signoff run signoff/dac_array.toml` checks the
+drawn array itself: DRC, LVS and its own rows. Only a run whose last line is
 SIGNOFF PASS is signed off. Rows that are not met or not built yet are listed, with their reasons, in
 signoff/pending, and a run with open rows ends SIGNOFF OPEN.
 
@@ -95,6 +99,7 @@ signoff/pending, and a run with open rows ends SIGNOFF OPEN.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file: leaves (listed in signoff/korsense.toml) and the levels above them |
+| layout/ | the Magic script that draws the DAC unit array, and its picture script |
 | rtl/ | the OES logic in SystemVerilog |
 | benches/ | ngspice decks and the whole-modulator testbench script |
 | korsense/ | Python: loop design and output-code measurements |
