@@ -1,20 +1,33 @@
 * Bias bank: mirrors from the bench current, VCM follower, VOCM references, DAC biases
 
 .subckt bias IBIAS VCM VOCM1 VOCM2 IB1 IB2 IREF DACG DACCAS ISINK VDD VSS
+.param degeneration = 12k
 
 * NMOS mirrors in 2/8 fingers of 0.1 uA, with m for the ratios so that every finger has the
 * same width (narrow-width threshold shifts skewed a wider 7.2 uA copy by several percent).
-* mult repeats m because the kit scales its mismatch draw by mult only. The DAC reference
-* sink works with its drain on the gate line, near 0.2 V at ss_cold, and loses about 2.5 %
-* there to DIBL even at L = 8 (7 % at L = 2). It keeps the nominal 72 fingers, so the unit
-* current is 0.6 % low at tt and 3 % low at ss_cold. With 73 the tt gain error of the whole
-* modulator reached 2 %.
-xnin IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=100 mult=100
-xnmaster pmaster IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=100 mult=100
-xndac DACG IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=72 mult=72
-xncas DACCAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=48 mult=48
-* the tail only needs to be near 20 uA, so it uses wider fingers
-xntail VCM IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=50 mult=50
+* mult repeats m because the kit scales its mismatch draw by mult only.
+* Every mirror has a res_high_po source resistor scaled to its current, so all sources sit at
+* 0.12 V at tt (0.10 to 0.14 V over the corners). The resistors set the DAC reference's noise: undegenerated,
+* the shot-like channel noise of xndac and xnin moved the whole gate line and gave 31 uV at
+* +30 uA. The drop is limited by xndac, whose drain is the gate line at 0.21 V at ss_cold: it
+* keeps 80 mV of VDS there, and 16 kOhm at 10 uA starved it by 4 %.
+xnin IBIAS IBIAS sourcein VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=100 mult=100
+xnmaster pmaster IBIAS sourcemaster VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=100 mult=100
+xndac DACG IBIAS sourcedac VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=72 mult=72
+xncas DACCAS IBIAS sourcecas VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=48 mult=48
+* The tail only needs to be near 25 uA. Its 4/4 fingers have a third of the old 8/8 gate area,
+* because the degenerated diode charges IBIAS more slowly at power-up.
+xntail VCM IBIAS sourcetail VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=67 mult=67
+
+* source resistors, w = 1, 325 Ohm/sq and 380 Ohm of heads
+xrsourcein sourcein VSS VSS sky130_fd_pr__res_high_po w=1 l={(degeneration - 380) / 325}
+* The master's resistor also carries the boost sink. It is 0.7 % short of the ratio, so pmaster
+* carries 10.06 to 10.2 uA, near the 10.0 to 10.3 uA that DIBL gave the undegenerated master,
+* and VCM and VOCM2 stay within 11 mV of their tuned values at every corner.
+xrsourcemaster sourcemaster VSS VSS sky130_fd_pr__res_high_po w=1 l={(degeneration * 100 / 102.7 - 380) / 325}
+xrsourcedac sourcedac VSS VSS sky130_fd_pr__res_high_po w=1 l={(degeneration * 100 / 72 - 380) / 325}
+xrsourcecas sourcecas VSS VSS sky130_fd_pr__res_high_po w=1 l={(degeneration * 100 / 48 - 380) / 325}
+xrsourcetail sourcetail VSS VSS sky130_fd_pr__res_high_po w=1 l={(degeneration * 100 / 260 - 380) / 325}
 
 * PMOS master and sourced outputs in 2/1 fingers of 0.4 uA (vdsat near 0.12 V, so the
 * outputs comply up to VDD - 0.3 V)
@@ -43,12 +56,15 @@ xcasreplica DACCAS DACCAS casref VDD sky130_fd_pr__pfet_01v8 w=5.33 l=0.15 ad=1.
 
 * gate line start-up boost
 * The gate line carries some 50 pF of unit gates and the 7.2 uA reference needs about 10 us to
-* pull it down after power-up. A 2/15 replica of a unit half senses the line against a 0.1 uA
-* finger; while the replica is off, the inverter turns on a strong pull-down. The replica carries
-* about 0.36 uA at the operating point, so the boost lets go well above it, and the reference
-* settles the rest. In operation the pull-down sits at zero gate voltage and only leaks.
+* pull it down after power-up. A 2/15 replica of a unit half senses the line against 0.2 uA;
+* while the replica is off, the inverter turns on a strong pull-down. The replica could carry
+* about 0.36 uA at the operating point, so the boost lets go above it, and the reference settles
+* the rest. In operation the pull-down sits at zero gate voltage and only leaks.
+* The sink is two fingers on the master's source, so it needs no resistor of its own (one
+* finger alone would need 1.2 MOhm). At 0.1 uA the boost let go further from the operating
+* point while IBIAS was still rising, and the line settled 0.2 us later.
 xboostsense boostsense DACG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xboostsink boostsense IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xboostsink boostsense IBIAS sourcemaster VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 xboostinvp boostgate boostsense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xboostinvn boostgate boostsense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xboost DACG boostgate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
