@@ -78,38 +78,85 @@ The common-mode sinks gave 31.5 uV on their own.
 opamp1's folding sinks were the amplifier's largest source.
   At L = 4 each gave 5.4 uV. L = 8 at the same W/L gives 2.7 uV (noise, ss_hot).
 
-The DAC reference dominates at +30 uA.
+The DAC reference dominated at +30 uA.
   With six units on one side, noise on the DAC gate line reaches the output as four units' worth,
-  and 31.1 uV of the 37.6 uV total comes from the bias bank's DAC reference mirror (xndac and its
-  diode xnin). The mid-code figure is 19.6 uV. A low-pass on the reference mirror's gate, or more
-  area there, is needed; the bank's DAC part is outside the front end. This is still open.
+  and 31.1 uV of the 37.6 uV total came from the bias bank's DAC reference mirror: 23.5 uV from
+  the sink xndac and 20.3 uV from its diode xnin, each 60 % thermal and 40 % flicker (noise at
+  ss_hot with ngspice's noise summary at code 6). Both run near weak inversion (gm/ID 17 at
+  ss_hot), so their channel noise is close to shot noise, and more gate area or a filter on
+  xndac's gate alone could not remove the thermal part. The IBIAS path beyond xnin gave under
+  1 uV. Every NMOS mirror in the bank now has a res_high_po source resistor scaled to its current,
+  0.12 V at tt (12 kOhm at 10 uA). This divides the devices' noise by about 3.5 at ss_hot and adds
+  the resistors' smaller thermal noise, so the reference fell to 11.8 uV and the total at +30 uA
+  to 24.3 uV. Mid code stayed at 19.6 uV.
+
+A larger source drop starved the DAC reference sink at ss_cold.
+  The sink's drain is the gate line, at 0.21 V at ss_cold. With 16 kOhm at 10 uA the unit current
+  fell to 1.727 uA there, 4.1 % low (dac_mismatch, ss_cold); 13 kOhm gave 1.767 uA and 10 kOhm
+  1.780 uA, for 24.2 and 25.0 uV at +30 uA. At 12 kOhm the sink keeps 81 mV of VDS against 57 mV
+  of VDSAT, and the unit current is 1.774 uA, closer to 1.8 uA than the 1.756 uA of the
+  undegenerated sink.
+
+The degenerated diode slowed the gate line's start-up.
+  IBIAS now settles at 0.80 V instead of 0.63 V at ss_cold, and the source resistor divides the
+  diode's transconductance by about 4 there. IBIAS took 2.9 us instead of 0.8 us to settle after
+  the end of a 1 us supply ramp, the boost let go while xndac was still weak, and the gate line
+  came within 1 mV of its final value 4.5 us after the ramp against 3.9 us before (transient of the
+  bias bank and the DAC, ss_cold, run by hand from the dac_mismatch deck). The VCM tail, 16 pF of
+  the 43 pF on IBIAS, now uses 4/4 fingers with a third of the gate area, and the boost senses
+  against 0.2 uA instead of 0.1 uA, so it lets go nearer the operating point. The line now
+  settles 3.8 us after the ramp at ss_cold, 3.7 us at tt, 4.5 us at ss_hot and 2.7 us at ff_cold,
+  against 3.9, 4.0, 4.8 and 3.0 us before.
+
+Degeneration moved VCM and the VOCM references.
+  The undegenerated master xnmaster carried up to 2 % more than the diode through DIBL, and the
+  8/8 tail fingers carried 25 to 34 % more than their ratio through the narrow-width shift. With
+  plain resistor ratios both excesses went, and VCM fell by up to 11 mV and VOCM2 by up to 15 mV
+  (input_range at the four corners, with the bias nodes printed from the same decks). The
+  master's resistor is now 0.7 % short of its ratio and the tail has 67 fingers on a 1/2.6
+  resistor, which keeps VCM within 8 mV and VOCM1 and VOCM2 within 11 mV of their earlier values
+  at every corner. opamp1_loop and opamp2_loop still meet their rows at the four corners, and the
+  tightest headroom figures moved by under 9 mV.
 
 The largest contributors at ss_hot are below (`signoff sim signoff/korsense.toml noise --corner
-ss_hot`, schematic, an estimate from .noise; per-device shares from the same deck with ngspice's
-noise summary). Each figure is input-referred over 1 Hz to 40 kHz on the 10 kOhm scale, and the
-groups add in power.
+ss_hot`, schematic with the DAC array extracted, an estimate from .noise; per-device shares from
+the same deck with ngspice's noise summary). Each figure is input-referred over 1 Hz to 40 kHz on
+the 10 kOhm scale, and the groups add in power. The bias bank had 31.1 uV at +30 uA before the
+source resistors.
 
 =====================================  ========  =======  =============
 Contributor                            Mid code  +30 uA   Flicker share
 =====================================  ========  =======  =============
-Bias bank DAC reference (xndac, xnin)  0         31.1 uV  40 %
-DAC units, eight                       10.8 uV   13.1 uV  7 %
-Common-mode sinks with resistors       10.4 uV   10.3 uV
-  sink devices, each                   5.5 uV    5.5 uV   73 %
+Bias bank DAC reference                0         11.8 uV  18 %
+  sink xndac                                     5.9 uV   40 %
+  16.7 kOhm sink source resistor                 6.6 uV   none (poly)
+  diode xnin                                     5.2 uV   41 %
+  12 kOhm diode source resistor                  5.7 uV   none (poly)
+Rest of the bias bank                  0         1.0 uV   86 %
+DAC units, eight                       10.8 uV   13.2 uV  7 %
+Common-mode sinks with resistors       10.3 uV   10.3 uV
+  sink devices, each                   5.5 uV    5.4 uV   73 %
   40 kOhm source resistors, each       4.9 uV    4.9 uV   none (poly)
-opamp1                                 9.8 uV    10.3 uV
-  input pair, each                     4.2 uV             96 %
-  CMFB folding sinks xm4, each         3.3 uV             94 %
-  folding sinks xm3, each              2.7 uV             80 %
-  top sources xm7, each                2.6 uV             92 %
+opamp1                                 9.8 uV    10.5 uV
+  input pair, each                     4.2 uV    4.2 uV   96 %
+  CMFB folding sinks xm4, each         3.3 uV    3.3 uV   94 %
+  folding sinks xm3, each              2.8 uV    2.7 uV   80 %
+  top sources xm7, each                2.6 uV    2.6 uV   92 %
+  bias diode xmbnc                     0         3.7 uV   100 %
 R1, 37.09 kOhm res_high_po, both       7.5 uV    7.5 uV   none (poly)
 Termination, 10 kOhm res_high_po       2.7 uV    2.7 uV   none (poly)
 Rz1, opamp2 and int2 resistors         0.2 uV    0.2 uV
-Total                                  19.6 uV   37.6 uV
+Total                                  19.6 uV   24.3 uV
 =====================================  ========  =======  =============
 
 The poly resistors make noise in .noise: R1, the termination and the sink resistors are all in the
 table with their thermal noise.
+
+At +30 uA the bias bank's share is now the source resistors' thermal noise and the devices'
+residue in about equal parts. A low-pass between IBIAS and xndac's gate would remove the diode
+side (7.7 uV) and bring +30 uA to about 23 uV at best, but its corner must sit well below 40 kHz,
+a time constant of several microseconds, while the gate line must settle within about 4 us of
+power-up. It is not built. A larger source drop is barred by xndac's 81 mV of VDS at ss_cold.
 
 Against the 15 uV design target, the DAC units, R1 and the sink resistors alone give 14.8 uV at
 I_u = 1.8 uA. DAC-side noise referred to the input goes as 1/sqrt(I_u) at a fixed scaling, and R1's
