@@ -106,7 +106,8 @@ The degenerated diode slowed the gate line's start-up.
   the 43 pF on IBIAS, now uses 4/4 fingers with a third of the gate area, and the boost senses
   against 0.2 uA instead of 0.1 uA, so it lets go nearer the operating point. The line now
   settles 3.8 us after the ramp at ss_cold, 3.7 us at tt, 4.5 us at ss_hot and 2.7 us at ff_cold,
-  against 3.9, 4.0, 4.8 and 3.0 us before.
+  against 3.9, 4.0, 4.8 and 3.0 us before. The whole modulator's startup bench reads 13.0 us at
+  ss_cold with either bank (signoff sim startup --corner ss_cold).
 
 Degeneration moved VCM and the VOCM references.
   The undegenerated master xnmaster carried up to 2 % more than the diode through DIBL, and the
@@ -156,7 +157,8 @@ At +30 uA the bias bank's share is now the source resistors' thermal noise and t
 residue in about equal parts. A low-pass between IBIAS and xndac's gate would remove the diode
 side (7.7 uV) and bring +30 uA to about 23 uV at best, but its corner must sit well below 40 kHz,
 a time constant of several microseconds, while the gate line must settle within about 4 us of
-power-up. It is not built. A larger source drop is barred by xndac's 81 mV of VDS at ss_cold.
+power-up. At a 5 kHz corner it would also need about 10 pF and 3.2 MOhm, some 7,500 um2 by
+estimate. It is not built. A larger source drop is barred by xndac's 81 mV of VDS at ss_cold.
 
 Against the 15 uV design target, the DAC units, R1 and the sink resistors alone give 14.8 uV at
 I_u = 1.8 uA. DAC-side noise referred to the input goes as 1/sqrt(I_u) at a fixed scaling, and R1's
