@@ -2,7 +2,10 @@
 
 .subckt flash V2P V2N CLK TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 IREF VOCM VDD VSS
 
-XLADDER T0 T1 T2 T3 T4 T5 T6 T7 IREF VOCM VDD VSS ladder
+* The ladder centre follows the measured V2 common mode, so VOCM is not used inside. The pin
+* stays so that the top level keeps its connection list.
+* The servo input is a port of the ladder so that its loop bench can break the loop there.
+XLADDER T0 T1 T2 T3 T4 T5 T6 T7 CENTRE CENTRE V2P V2N IREF VDD VSS ladder
 
 * comparators, threshold (i - 3.5) * 125 mV
 XCMP0 V2P V2N T0 T7 CLK TH0 THB0 VDD VSS comparator

@@ -1,24 +1,31 @@
-* Current-fed reference ladder, centre held on VOCM by a servo on the bottom sink
+* Current-fed reference ladder, centre held on the measured V2 common mode by a servo on the bottom sink
 
-.subckt ladder T0 T1 T2 T3 T4 T5 T6 T7 IREF VOCM VDD VSS
+.subckt ladder T0 T1 T2 T3 T4 T5 T6 T7 CENTRE SERVOIN V2P V2N IREF VDD VSS
+
+* V2 common-mode averager
+* 250 kOhm per side and 2 pF, a 0.6 MHz pole. It needs its own resistors because a tap on
+* opamp2's CMFB sense would load that loop. The W 1 resistors keep the ratio error, which turns
+* V2's differential swing into a common-mode error, near 0.1 %.
+XRAVGP V2P CMSENSE VSS sky130_fd_pr__res_high_po w=1 l=768
+XRAVGN V2N CMSENSE VSS sky130_fd_pr__res_high_po w=1 l=768
+XCAVG CMSENSE VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * bias input and mirrors
-* L 2 NMOS at 1.25 uA/um (gm/ID 17 at ss_cold) for mirror accuracy
-XMDIODE IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMTAIL TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPFEED PGATE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* L 4 NMOS at 0.6 uA/um, so the tail, whose drain sits near 0.3 V at ss_cold, copies IREF
+* within a fraction of a percent
+XMDIODE IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPFEED PGATE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * top current source, three times IREF
-* L 0.5 PMOS because L 2 needs 60 um per 10 uA at ss_cold (Vth 1.15 V); 1 uA/um at Vsg 1.2 V
-* leaves 0.37 V of drain headroom above the top tap
-XMPDIODE PGATE PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMTOP1 T7 PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMTOP2 T7 PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMTOP3 T7 PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* L 4 PMOS, so the 0.8 V of VSD between the diode and the top tap costs under 1 % of current.
+XMPDIODE PGATE PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMTOP1 T7 PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMTOP2 T7 PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMTOP3 T7 PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * resistor string
-* Two units per 62.5 mV step, 1.08 kOhm each (w 1.41, l 3.5) at the 28.8 uA that the top
-* mirror really gives, so the centre sits between two matched units. The span follows the
+* Two units per 62.5 mV step, 1.08 kOhm each (w 1.41, l 3.5) at the top current, so the
+* centre sits between two matched units. The span follows the
 * sheet resistance, as the loop expects.
 XR0A T0 N0 VSS sky130_fd_pr__res_high_po w=1.41 l=3.5
 XR0B N0 T1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.5
@@ -35,28 +42,28 @@ XR5B N5 T6 VSS sky130_fd_pr__res_high_po w=1.41 l=3.5
 XR6A T6 N6 VSS sky130_fd_pr__res_high_po w=1.41 l=3.5
 XR6B N6 T7 VSS sky130_fd_pr__res_high_po w=1.41 l=3.5
 
-* centre servo input pair
-* 32 um2 per device, because the outer comparators are nearly single-ended and take a
-* ladder-to-signal common-mode error almost one to one
-XMSENSE SENSE CENTRE TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMREF REFSIDE VOCM TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* centre servo
+* The sense device of the pair is the ladder's bottom sink, and the tail is six times IREF, so
+* the pair balances exactly when it sinks the top current. A mirror between the pair and the
+* sink gave several mV of centre error for every percent of copy error.
+XMSENSE T0 SERVOIN TAIL VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMREF REFSIDE CMSENSE TAIL VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* diode loads, low impedance so the tap decoupling holds the only slow pole
-* L 1 PMOS, 8 um2, for mirror matching; 5 uA at about 1.25 V Vsg at ss_cold
-XMLSENSE SENSE SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLREF REFSIDE REFSIDE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* reference side load
+* A low-threshold follower on the sensed common mode holds the reference drain a few tens of
+* mV below the bottom tap at every corner, so both devices of the pair see about the same VDS.
+* A resistor load to VDD left up to 0.5 V of difference and 9 mV of offset at ff_cold.
+XMFOLLOW VDD CMSENSE REFSIDE VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=0.35 ad=37.12 as=37.12 pd=256.58 ps=256.58
 
-* sense current copied down to the sink, six times
-* L 2 NMOS, 4 um2 each, for matching. The sink gate pole sits near 60 MHz, far above the
-* servo crossover of a few MHz with 0.8 pF on every tap (hand estimate).
-XMCOPY SINKGATE SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMSDIODE SINKGATE SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSINK1 T0 SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSINK2 T0 SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSINK3 T0 SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSINK4 T0 SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSINK5 T0 SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSINK6 T0 SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail, six units of IREF
+* W 15.6 against the diode's 16: at ss_cold the top mirror gives about 2.5 % less than its
+* nominal three units, and the pair is balanced at that real top current.
+XMTAIL1 TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=15.6 l=4 ad=4.524 as=4.524 pd=31.78 ps=31.78
+XMTAIL2 TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=15.6 l=4 ad=4.524 as=4.524 pd=31.78 ps=31.78
+XMTAIL3 TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=15.6 l=4 ad=4.524 as=4.524 pd=31.78 ps=31.78
+XMTAIL4 TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=15.6 l=4 ad=4.524 as=4.524 pd=31.78 ps=31.78
+XMTAIL5 TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=15.6 l=4 ad=4.524 as=4.524 pd=31.78 ps=31.78
+XMTAIL6 TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=15.6 l=4 ad=4.524 as=4.524 pd=31.78 ps=31.78
 
 * tap decoupling
 * About 0.8 pF per tap, so the comparators' kickback (a few fC per edge) moves no tap by more
