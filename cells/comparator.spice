@@ -14,13 +14,14 @@ XMINN XR INN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 XMREFP XR REFP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * regenerative latch
-* 1 um2 NMOS, because their offset reaches the input divided only by the small gain of the
-* static input stage (0.126 um2 gave tens of mV of spread under mismatch). Weak L 1 PMOS, so
-* the NMOS side, which can only sink what the inputs carry, still wins.
-XMNL OL OR XL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNR OR OL XR VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPL OL OR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMPR OR OL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 3 um2 NMOS, because their offset reaches the input divided only by the small gain of the
+* static input stage. At 1 um2 the outer trip points had 9.4 mV of sigma at ss_cold, and larger
+* input devices did not help. Weak L 1 PMOS at the same ratio, so the NMOS side, which can only
+* sink what the inputs carry, still wins.
+XMNL OL OR XL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNR OR OL XR VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPL OL OR VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=1 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XMPR OR OL VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=1 ad=0.731 as=0.731 pd=5.62 ps=5.62
 
 * precharge
 * The XL and XR devices also carry the input current while CLK is low.
