@@ -149,7 +149,75 @@ The outer thresholds follow the input common mode.
   At ss_cold the low input of an outer comparator sits near the NMOS threshold, so the comparator
   works almost single-ended and its threshold moves by up to twice the common-mode error. With the
   common mode 50 mV off VOCM2 the outer trip points leave the bench's search window and the bench
-  prints no figure. This is still open.
+  prints no figure. In the chip the signal sits about 23 mV above a ladder centred on VOCM2 at
+  ss_cold, from opamp2's CMFB error and the ladder servo's own imbalance. The ladder centre now
+  follows the V2 common mode itself, averaged by two 250 kOhm res_high_po arms and a 2 pF MIM
+  capacitor of the ladder's own, because a tap on opamp2's CMFB sense would load that loop. The
+  threshold bench drives the flash from integrator2 with its own CMFB, so the forced common-mode
+  passes are gone.
+
+The ladder servo spread the centre by over 10 mV under mismatch.
+  The servo pair had PMOS diode loads, and its sense current was copied twice (PMOS, then a
+  one-to-six NMOS sink) before it reached the ladder. Every percent of copy error moved the centre
+  by several mV, and in 10 samples at ss_cold the centre sat -9.4 to +12.7 mV off the V2 common
+  mode (ladder_loop, schematic). The diode loads also left the pair 49 mV of VDS at ss_cold, where
+  the common mode is near 1.03 V and a PMOS diode needs 1.25 V. The sense device of the pair is
+  now the ladder's bottom sink, and its tail is six units of IREF, so no copy sits between the
+  pair and the ladder. In 10 samples at ss_cold the centre error is now -5.1 to -1.4 mV.
+
+The servo pair was unbalanced by its drain voltages.
+  With the sense drain on the bottom tap and the reference drain on a 30 kOhm load, the two drains
+  sat up to 0.5 V apart, which gave -5.9 mV of centre error at ss_hot and +9.0 mV at ff_cold. NMOS
+  cascodes gated by the sensed common mode pushed the pair into triode and made it worse (8 to
+  38 mV). A wide low-threshold follower on the sensed common mode now holds the reference drain
+  near the bottom tap. The top mirror gives about 2.5 % less than three units of IREF at ss_cold,
+  so the tail units are W 15.6 against the diode's 16 and the pair balances at the real top
+  current. The centre error is -0.9 mV at ss_cold, -0.7 mV at ss_hot, 2.2 mV at tt and 5.5 mV at
+  ff_cold (ladder_loop, schematic).
+
+The threshold search cost 230 CPU seconds a sample.
+  A linear ramp of 33 steps for each comparator and pass took 822 clocks. The bench now searches
+  each trip point with five decisions in eight clocks, 68 clocks in all. Each decision
+  narrows a bracket of measured V2 values, taken at the rising edge, and a bench servo on int2's
+  input steers V2 to the middle of the bracket. The bracket uses what V2 really was, so a servo
+  that has not fully settled costs resolution but never a wrong side.
+
+The bench servo left a slow tail.
+  A proportional servo behind a 1 MHz pole left V2 several mV short of its target for many
+  clocks, because int2's own zero (Rz2 C2) made a slow doublet, and the bracket then stalled.
+  The servo filter pole now sits on that zero, so the loop is a plain integrator crossing at
+  4.6 MHz with about 60 degrees of margin (clock held, tt and ss_cold).
+
+One decision a clock read V2 while it still moved.
+  With one clock a decision, V2 was still settling at the sampling edge, and the comparator
+  resolves over several ns after it. Moving the bracket update by 2 ns changed single trip
+  points by up to 4 mV at ss_cold (nominal run), more than the bracket allowed, so the decisions
+  did not follow the sampled V2 alone. The first three decisions, whose steps are large, now get
+  two clocks each, which leaves V2 within about 8 % of its step and nearly still at the edge,
+  and the last two small steps one clock each.
+
+The bracket rang at its own update.
+  The next bracket edge was computed from the bracket capacitor that the write switch was
+  charging, and that loop overshot by several mV within one time step (-5.95 mV written where
+  0.61 mV was sampled). The next edge is now computed from buffered copies taken while the
+  clock is low.
+
+Sampling windows doubled the time points.
+  Separate pulse windows for V2, the span and the decision held about 179 time points a clock.
+  The V2 and span samplers now track while the clock is low and hold from its rising edge,
+  which adds no breakpoints, and the bracket update sits just before the falling clock edge, so
+  it shares that edge's short steps. Loosened tolerances (reltol 2e-3, vntol 10 uV) saved no
+  time and moved trip points by up to 2.9 mV, and a 10 ns step limit saved 6 %, so the
+  defaults and the 5 ns limit stay.
+
+The comparator offset was above the 7 mV design sigma.
+  With the bench above, 20 samples at ss_cold gave 7.1 to 9.5 mV of sigma per trip point (outer
+  ones highest) and a worst sample of 27.2 mV. Input devices of twice the area (W 1.4, L 5.6)
+  changed nothing (6.4 to 9.9 mV), so the regenerative latch dominates. Its NMOS went from
+  W 2 to W 6 at L 0.5, with the PMOS scaled alike, which gave 5.3 to 7.3 mV of sigma and a worst
+  sample of 24.3 mV (flash_thresholds, ss_cold, 20 samples, schematic, one decision a clock).
+  The slowest decision in the nominal ss_cold run of the bench is now 30 ns after the rising
+  edge (22 ns with the latch at W 4), inside the 48.8 ns before the DAC latches sample.
 
 Whole modulator
 ---------------
