@@ -170,9 +170,9 @@ The servo pair was unbalanced by its drain voltages.
   sat up to 0.5 V apart, which gave -5.9 mV of centre error at ss_hot and +9.0 mV at ff_cold. NMOS
   cascodes gated by the sensed common mode pushed the pair into triode and made it worse (8 to
   38 mV). A wide low-threshold follower on the sensed common mode now holds the reference drain
-  near the bottom tap. The top mirror gives about 2.5 % less than three units of IREF at ss_cold,
-  so the tail units are W 15.6 against the diode's 16 and the pair balances at the real top
-  current. The centre error is -0.9 mV at ss_cold, -0.7 mV at ss_hot, 2.2 mV at tt and 5.5 mV at
+  0.25 to 0.36 V below the bottom tap, so the difference hardly moves over the corners. The top
+  mirror gives 28.9 uA at ss_cold, 3 % under three units of IREF, and the tail units are W 15.6
+  against the diode's 16, so the servo balances at that real top current. The centre error is -0.9 mV at ss_cold, -0.7 mV at ss_hot, 2.2 mV at tt and 5.5 mV at
   ff_cold (ladder_loop, schematic).
 
 The threshold search cost 230 CPU seconds a sample.
