@@ -409,3 +409,88 @@ The whole modulator cost far more than the plan's 0.85 s a clock.
   kept. On the same netlist at tt its 200-code means read 1.573 against 1.553 at -40 uA and 5.827
   against 5.833 at +30 uA, steady over window starts from 45 to 61 clocks after reset, so it pulls
   the gain down by about 0.5 %, which the model agreement row (0.5 % FS) cannot afford.
+
+Layout
+------
+
+The DAC unit array (cell dac_array) is drawn by layout/dac_array.tcl, a Magic script that places
+the kit's pfet_01v8 through Magic's device generator for sky130 and draws every strap as a plain
+rectangle. ``make layout`` writes build/layout/dac_array.gds from the script, the kit's magicrc and
+nothing else, and ``make check`` builds it before sign-off. The half's W and L are set once at the
+top of the script, and the pitches follow them.
+
+Each unit is two series halves of W = 20 um and L = 15 um. The core is four rows of six halves, and
+a unit's b half sits at the point reflection of its a half through the array centre, so all eight
+units and the reference share one centroid. The reference halves fill the middle, and the reference
+cascode (W = 2 um, four fingers) sits at the centre itself, in a channel between rows 1 and 2. Row 0
+is at the bottom:
+
+======  ======  ======  ======  ======  ======  ======
+Row     Col 0   Col 1   Col 2   Col 3   Col 4   Col 5
+======  ======  ======  ======  ======  ======  ======
+3       5b      4b      3b      2b      1b      0b
+2       7a      R3b     R2b     R1b     R0b     6b
+1       6a      R0a     R1a     R2a     R3a     7b
+0       0a      1a      2a      3a      4a      5a
+======  ======  ======  ======  ======  ======  ======
+
+A ring of 24 dummy halves surrounds the core. Each dummy has drain, gate and source on VDD in metal1
+and appears in the schematic as a separate device. One n-well covers the array, with an n-tap ring
+and a local-interconnect tap strip in every column gap.
+
+Every source and drain net of a row gets its own metal2 track across the devices. Metal3 trunks in
+the side channels join the rows (mid0 to mid7 on the left, ref0 to ref3 and GATE on the right), and
+a metal1 strap along each core row's gate contacts carries GATE. Ports are labelled in the top cell:
+
+===========  =======  ===========================================
+Port         Layer    Place
+===========  =======  ===========================================
+SRC0..SRC7   metal2   right edge, at the end of each unit's track
+GATE         metal2   right edge, row 1 gate track
+CAS          metal2   right edge, centre channel
+VDD          metal1   tap ring, left side
+===========  =======  ===========================================
+
+Results of ``signoff run -j 2 signoff/dac_array.toml`` (extracted netlist):
+
+=============================  ==========================================================
+Check or figure                Result
+=============================  ==========================================================
+DRC, kit KLayout deck, Magic   0 errors (antenna and density rules not run)
+LVS, Magic and netgen          match: 24 unit and reference halves, 24 dummies, cascode
+Area                           22,031 um2 (155.1 um by 142.0 um)
+unit_spread, no mismatch       below 1e-8 % at tt, ss_cold and ff_cold
+Unit current                   1.789 uA at tt, 1.741 uA at ss_cold, 1.797 uA at ff_cold
+Gate line                      0.471 V at tt, 0.213 V at ss_cold, 0.589 V at ff_cold
+Planted fault                  dac_unit6_strap_to_unit7 caught by LVS
+=============================  ==========================================================
+
+The models configuration simulates the extracted array in every bench. ``signoff sim -j 2
+signoff/korsense.toml dac_mismatch --corner tt --samples 2`` ran on it and gave a unit sigma of
+0.143 % over those two samples only, not over the row's 30.
+
+.. figure:: dac_array_layout.png
+
+   The drawn array, from the GDS of ``make layout``, pictured by ``make layout-png``
+   (layout/plot_layout.py with KLayout).
+
+Magic reached no layout at all from the first script.
+  A Tcl procedure named snap replaced Magic's own snap command, so ``snap internal`` failed before
+  anything was drawn. The rounding procedure is now grid_round.
+
+Magic's rules found p-diffusion too far from a well tap.
+  With taps only in the outer ring, 89 places in the core lay more than 15 um from an n-tap (LU.3,
+  first ``signoff run signoff/dac_array.toml``). A tap strip in local interconnect now runs down
+  every column gap. It stays off metal1 because the gate straps cross it, and the middle strip
+  stops short of the reference cascode.
+
+An area row alone could not sign the array off.
+  The spec check failed with no binding row measured by a bench. The configuration now has a DC
+  deck (dac_array_dc) that feeds the array from the bias bank and loads each unit with the switch
+  cell's cascode and conducting switch, and its row bounds the spread of the eight unit currents.
+
+Open points. Magic extracts capacitance only, so the array's wire resistance is not simulated. The
+array has no VSS port, so the capacitance that Magic finds to the substrate (17 fF of it on GATE)
+ends on a floating node of the extracted netlist. The gate and cascode lines keep their estimated
+wire loads in the DAC, because they run on to the bias bank and the switch cells, which are not
+drawn.
