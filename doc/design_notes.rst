@@ -410,6 +410,40 @@ The whole modulator cost far more than the plan's 0.85 s a clock.
   against 5.833 at +30 uA, steady over window starts from 45 to 61 clocks after reset, so it pulls
   the gain down by about 0.5 %, which the model agreement row (0.5 % FS) cannot afford.
 
+Crossed corners
+---------------
+
+The locked corners pair slow devices with high passives and fast devices with low passives, always
+at the matching end of the supply. ``make crossed`` runs each block's shortest bench at four
+crossings as well: fast devices at 105 C and 1.62 V (ff_hot_low), slow devices with low passives
+at -40 C and at 105 C (ss_cold_rclow, ss_hot_rclow), and fast devices with high passives at -40 C
+and 1.98 V (ff_cold_rchigh). The corners are in signoff/crossed/korsense_crossed.toml, which
+``make check`` does not run. The first run (schematic, extracted DAC array, nominal devices for the
+loop, range and noise benches, two mismatch samples for the flash and DAC benches) gave:
+
+==============================  ==================================  ==============================
+Bench                           Worst crossed figure                Result
+==============================  ==================================  ==============================
+opamp1_loop, CMFB               20.2 deg, CM error -277 mV          fails at ff_hot_low
+opamp1_loop, differential       59.9 deg                            fails at ss_hot_rclow
+opamp1_loop, GBW                59.9 MHz                            holds
+opamp2_loop                     67.0 deg, CMFB 60.4 deg             holds
+ladder_loop                     78.2 deg                            holds
+flash_thresholds, 2 samples     25.1 mV                             holds
+dac_mismatch, 2 samples         unit current 1.77 to 1.82 uA        holds
+input_range                     0.247 V to 0.872 V                  holds
+noise, mid code                 24.2 uV                             holds
+noise, code of +30 uA           21.8 mV at ff_cold_rchigh           fails, not understood yet
+==============================  ==================================  ==============================
+
+None of the three misses is mended yet, so each stands in signoff/pending as a crossed item.
+opamp1's CMFB runs out of range with fast devices at 105 C on the low supply: the output common
+mode drops to 0.28 V against 0.56 V. The noise miss at ff_cold_rchigh appears only with the DAC
+frozen at code 6, and 24 uV at mid code at the same corner suggests the bench's frozen operating
+point rather than the circuit, but that has not been shown. A first try with mismatch samples on
+every bench railed the op-amp loop and noise benches, because a broken loop leaves no DC path round
+the integrators, so only the flash and DAC benches take samples there.
+
 Layout
 ------
 
