@@ -2,6 +2,7 @@
 """Whole-modulator testbenches on transistors: dc_transfer, sine and startup."""
 import argparse
 import math
+import re
 import os
 import resource
 import subprocess
@@ -18,11 +19,13 @@ PERIOD = 1 / 10.24e6
 # Tolerances looser than ngspice's defaults more than halve the timepoints a clock; the accuracy
 # check against the defaults is in doc/design_notes.rst. ngspice caps its step at the print step,
 # so the print step is set to the largest step wanted.
-OPTIONS = "method=trap reltol=5e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-14 klu"
+OPTIONS = "method=trap reltol=1e-2 abstol=1e-10 vntol=1e-4 chgtol=1e-14 klu"
 PRINT_STEP = 5e-9
 MAX_STEP = 5e-9
 # clocks between reset and the first recorded code, which then comes 4.5 us after power-up
 SETTLE = 30
+REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")
+MAX_REVERSAL = 100e-12
 LEVELS = ["integrator1", "integrator2", "flash", "dac", "korsense_top"]
 
 
@@ -99,11 +102,31 @@ def run(env, text, name):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log.write_text(result.stdout + result.stderr)
-    problems = [line for line in (result.stdout + result.stderr).splitlines()
-                if "Unable to open" in line or line.lower().startswith("error")]
+    lines = (result.stdout + result.stderr).splitlines()
+    reversals = cosim_reversals(lines)
+    problems = [line for line in lines
+                if ("Unable to open" in line or line.lower().startswith("error"))
+                and not REVERSAL.match(line)]
     if result.returncode != 0 or problems:
         raise BenchError(f"ngspice failed in {path}: {problems[:3]}")
+    # A rejected analog step after the logic has moved on leaves the logic slightly ahead. A few
+    # picoseconds are harmless against 150 ps bridge edges and a 48.8 ns half clock; more is not.
+    worst = max(reversals, default=0.0)
+    print(f"cosim_reversals = {len(reversals)}")
+    print(f"cosim_reversal_max_ps = {worst * 1e12:.3f}")
+    if worst > MAX_REVERSAL:
+        raise BenchError(f"the logic ran {worst * 1e12:.1f} ps ahead of the analog solver in {path}")
     return load_waves(env["folder"] / "waves.txt"), cpu
+
+
+def cosim_reversals(lines):
+    """Time reversals reported by the Icarus shim of d_cosim, in seconds."""
+    reversals = []
+    for line in lines:
+        match = REVERSAL.match(line)
+        if match:
+            reversals.append(float(match.group(1)) - float(match.group(2)))
+    return reversals
 
 
 def load_waves(path):

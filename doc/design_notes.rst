@@ -53,6 +53,16 @@ A command bench saw only one block.
   A command bench's netlist holds the cells its `cell` key names. The whole-modulator benches list
   every leaf.
 
+The ff_cold runs stopped on a d_cosim message.
+  In the first clean-clone run of the new loop, dc_transfer at ff_cold and +5 uA and startup at
+  ff_cold ended with "time reversal (21.31761 us -> 21.31759807 us) in Icarus Shim VPI", printed
+  when ngspice rejects an analog step after the logic has already moved to the later time. Both
+  simulations had run to their end, and the reversals were 12 ps and 2 ps, but the bench treated
+  every line that starts with "Error" as a failure. The benches now read these lines, print
+  cosim_reversals and cosim_reversal_max_ps, and fail only above 100 ps, well under the 150 ps
+  bridge edges and the 48.8 ns between a decision and the DAC latches. Any other error line still
+  fails the run.
+
 Noise
 -----
 
@@ -404,6 +414,12 @@ The whole modulator cost far more than the plan's 0.85 s a clock.
   5.830 with the first fallback (signoff sim dc_transfer at tt, both). The step from default
   tolerances to the first fallback had moved the +5 uA mean by 0.005. The sine record at tt read a
   gain error of 0.6495 % against 0.65 %.
+  The first clean-clone run of the re-planned loop, with the new flash and bias bank, used
+  7,044 CPU-seconds (``time bash .ci/run``: 116 min 18 s user and 1 min 6 s system), too close to
+  the 7,200 allowed. The whole-modulator runs took 85 timepoints a clock by then. reltol went to
+  1e-2, which cut a 6 us profile at tt from 4,626 to 4,037 timepoints and 50 s to 42 s of analysis.
+  Accuracy check on the netlists of that run at tt: 1.385, 4.325 and 5.960 at -40, +5 and +30 uA,
+  against 1.380, 4.325 and 5.965 with reltol = 5e-3, one code of the 200 at most.
   Device bypass (``bypass=1``), which skips the evaluation of devices whose terminal voltages have
   not moved, cut the CPU of the profile by 15 % at equal load (38 s against 45 s), but it was not
   kept. On the same netlist at tt its 200-code means read 1.573 against 1.553 at -40 uA and 5.827
