@@ -6,9 +6,10 @@ current of up to ±50 uA into a nine-level code at 10.24 MHz. The 40 kHz band is
 times. The feedback DAC has eight current units with one-element-shifting element selection.
 
 Every figure names the run that made it and whether it comes from the transistor schematic, an
-extracted layout or the model. Nothing is drawn yet and the real-number model is not built, so every
-figure below is from the schematic with estimated wire loads. Runs are ``signoff sim
-signoff/korsense.toml BENCH --corner CORNER`` unless stated otherwise.
+extracted layout or the model. The DAC unit array is drawn, and its extracted netlist stands in every
+whole-modulator, DAC and noise bench; the other blocks are schematics with estimated wire loads. The
+real-number model is not built yet. Every figure below comes from the clean-clone run of ``.ci/run``
+on commit 21d3331 (``signoff run``).
 
 Operating conditions
 --------------------
@@ -37,33 +38,35 @@ the 10 uA bias current.
 Electrical characteristics
 --------------------------
 
-=================================  ============  ===============  ===============  ================================
-Parameter                          Limit         Result           Worst at         Run
-=================================  ============  ===============  ===============  ================================
-Mean-code error, -40 to +30 uA     2 % FS        0.82 % FS        ss_cold          signoff run, dc_transfer
-Gain error, -6 dBFS at 40 kHz      2 %           0.65 %           tt               signoff sim, sine
-Power                              3 mW          1.63 mW          ff_cold          signoff run, dc_transfer
-Power at tt                        3 mW          1.52 mW          tt               signoff run, dc_transfer
-Start-up from supply ramp          20 us         14.7 us          ss_hot           signoff sim, startup
-opamp1 loaded GBW                  40 MHz        55.4 MHz         ss_hot           signoff run, opamp1_loop
-First integrator phase margin      60 deg        72.7 deg         ff_cold          signoff run, opamp1_loop
-Second integrator phase margin     60 deg        71.9 deg         ss_cold          signoff run, opamp2_loop
-CMFB phase margins                 45 deg        68.3 deg         ff_cold          signoff run, op-amp loops
-DAC unit sigma, 30 samples         0.3 %         0.17 %           tt               signoff run, dac_mismatch
-Threshold error, 20 samples        31 mV         34 to 58 mV      ss_cold          signoff run, flash_thresholds
-Input noise, 0 to 40 kHz           30 uV         34.3 uV          ss_hot           signoff run, noise (estimate)
-Sense-pin range at +-50 uA         0.2 to 1.2 V  0.30 to 0.88 V   ff_cold, ss_hot  signoff run, input_range
-=================================  ============  ===============  ===============  ================================
+==================================  ============  ================  ===============  ===========================
+Parameter                           Limit         Result            Worst at         View
+==================================  ============  ================  ===============  ===========================
+Mean-code error, -40 to +30 uA      2 % FS        0.45 % FS         ff_cold, -40 uA  schematic, extracted array
+Gain error, -6 dBFS at 40 kHz       2 %           0.77 %            tt               schematic, extracted array
+Power at tt                         3 mW          1.54 mW           tt               schematic, extracted array
+Start-up from supply ramp           20 us         13.1 us           ss_hot           schematic, extracted array
+opamp1 loaded GBW                   40 MHz        56.1 MHz          ss_hot           schematic
+First integrator phase margin       60 deg        64.4 deg          ff_cold          schematic
+Second integrator phase margin      60 deg        68.8 deg          ss_cold          schematic
+CMFB phase margins                  45 deg        63.9 deg          ff_cold          schematic
+Ladder servo phase margin           60 deg        79.4 deg          ss_cold          schematic
+DAC unit sigma, 30 samples          0.3 %         0.19 %            tt               extracted array
+Threshold error, 20 samples         31 mV         23.3 mV           ss_cold          schematic
+Input noise, 0 to 40 kHz            30 uV         24.3 uV           ss_hot           schematic, extracted array
+Sense-pin range at +-50 uA          0.2 to 1.2 V  0.29 to 0.87 V    ff_cold, ss_hot  schematic, extracted array
+DAC unit array area                 25,000 um2    22,031 um2                         drawn
+==================================  ============  ================  ===============  ===========================
 
-All figures are from the schematic. The threshold and noise rows are not met yet, and the
-real-number model rows (SFDR and SNDR over long records, model agreement) are not built. The noise
-figure is an estimate from .noise with the DAC held at mid code and the clocked blocks stopped,
-integrated from 1 Hz, because ngspice has no periodic noise analysis.
+The real-number model rows (SFDR and SNDR over long records, model agreement) are not built. The
+noise figure is an estimate from .noise with the clocked blocks stopped, integrated from 1 Hz,
+because ngspice has no periodic noise analysis. It is the worse of two runs, the DAC frozen at mid
+code (19.6 uV) and at the code of +30 uA (24.3 uV), because the DAC reference's noise cancels only
+at mid code.
 
 .. image:: sine_tt.png
 
-The plot is the whole modulator on transistors at tt with a -6 dBFS sine at 40 kHz (the sine bench,
-``make sim``). A 16-clock moving average stands in for the decimation filter that follows the IP.
+The plot is the whole modulator on transistors at tt with a -6 dBFS sine at 40 kHz (the sine bench
+of the same clean-clone run; ``make sim`` draws it again). A 16-clock moving average stands in for the decimation filter that follows the IP.
 
 Timing
 ------

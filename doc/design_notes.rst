@@ -420,6 +420,11 @@ The whole modulator cost far more than the plan's 0.85 s a clock.
   1e-2, which cut a 6 us profile at tt from 4,626 to 4,037 timepoints and 50 s to 42 s of analysis.
   Accuracy check on the netlists of that run at tt: 1.385, 4.325 and 5.960 at -40, +5 and +30 uA,
   against 1.380, 4.325 and 5.965 with reltol = 5e-3, one code of the 200 at most.
+  The sine record at tt read a gain error of 0.778 % against 0.781 % with reltol = 5e-3. The
+  clean-clone run of commit 21d3331 then used 6,476 CPU-seconds (``time bash .ci/run``: 106 min
+  53 s user and 1 min 4 s system, 19 min 34 s on eight cores). The whole-modulator runs took
+  5,418 of them (dc_transfer 3,944, startup 918, sine 556, from their cpu_s figures), and the
+  block benches, faults, tests and the array's own configuration the rest.
   Device bypass (``bypass=1``), which skips the evaluation of devices whose terminal voltages have
   not moved, cut the CPU of the profile by 15 % at equal load (38 s against 45 s), but it was not
   kept. On the same netlist at tt its 200-code means read 1.573 against 1.553 at -40 uA and 5.827

@@ -28,34 +28,39 @@ folding harmonics into the band, while the DAC switches about two units a clock.
 
 ## Results
 
-Every figure below comes from the run named beside it. "Schematic" means the hand-written transistor
-netlists with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is
-not built yet.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 21d3331 (`signoff run` of
+signoff/korsense.toml and signoff/dac_array.toml). "Schematic" means the hand-written transistor
+netlists with estimated wire loads; "extracted" means the drawn DAC unit array, extracted by Magic,
+which every bench of the models configuration simulates in place of its schematic. The real-number
+model is not built yet.
 
-| Row | Limit | Result | Worst at | Run | Source | Status |
+| Row | Limit | Result | Worst at | Bench | View | Status |
 |---|---|---|---|---|---|---|
-| mean_code, 200-cycle mean at -40, +5, +30 uA | 2 % FS | -0.82 % FS | ss_cold, -40 uA | `signoff run`, dc_transfer | schematic | met at every corner |
-| power | 3 mW | 1.52 mW | tt | `signoff run`, dc_transfer | schematic | met |
-| function_tt, -6 dBFS sine at 40 kHz | 2 % | 0.65 % | tt | `signoff sim ... sine --corner tt` | schematic | met |
-| startup | 20 us | 14.7 us | ss_hot | `signoff sim ... startup` | schematic | met at every corner |
-| opamp1_gbw | 40 MHz | 55.4 MHz | ss_hot | `signoff run`, opamp1_loop | schematic | met |
-| opamp1_pm | 60 deg | 72.7 deg | ff_cold | `signoff run`, opamp1_loop | schematic | met |
-| opamp1_cm_pm | 45 deg | 70.2 deg | ff_cold | `signoff run`, opamp1_loop | schematic | met |
-| opamp2_pm | 60 deg | 71.9 deg | ss_cold | `signoff run`, opamp2_loop | schematic | met |
-| opamp2_cm_pm | 45 deg | 68.3 deg | ff_cold | `signoff run`, opamp2_loop | schematic | met |
-| dac_unit_sigma, 30 samples | 0.3 % | 0.17 % | tt | `signoff run`, dac_mismatch | schematic, not drawn yet | met on the schematic |
-| threshold_mismatch, 20 samples | 31 mV | 34 to 58 mV | ss_cold | `signoff run`, flash_thresholds | schematic | unmet |
-| input_noise, estimate from .noise | 30 uV | 34.3 uV | ss_hot | `signoff run`, noise | schematic | unmet |
-| input_pin_low / input_pin_high (own rows) | 0.2 V / 1.2 V | 0.30 V / 0.88 V | ff_cold / ss_hot | `signoff run`, input_range | schematic | met |
-| logic_bench | 0 failures | 0 of 12005 checks | | `signoff run`, logic_bench | RTL | met |
+| mean_code, 200-cycle mean at -40, +5, +30 uA | 2 % FS | 0.45 % FS | ff_cold, -40 uA | dc_transfer | schematic, extracted array | met at every corner |
+| power | 3 mW | 1.54 mW | tt | dc_transfer | schematic, extracted array | met |
+| function_tt, -6 dBFS sine at 40 kHz | 2 % | 0.77 % | tt | sine | schematic, extracted array | met |
+| startup | 20 us | 13.1 us | ss_hot | startup | schematic, extracted array | met at every corner |
+| opamp1_gbw | 40 MHz | 56.1 MHz | ss_hot | opamp1_loop | schematic | met |
+| opamp1_pm | 60 deg | 64.4 deg | ff_cold | opamp1_loop | schematic | met |
+| opamp1_cm_pm | 45 deg | 71.7 deg | ff_cold | opamp1_loop | schematic | met |
+| opamp2_pm | 60 deg | 68.8 deg | ss_cold | opamp2_loop | schematic | met |
+| opamp2_cm_pm | 45 deg | 63.9 deg | ff_cold | opamp2_loop | schematic | met |
+| dac_unit_sigma, 30 samples | 0.3 % | 0.19 % | tt | dac_mismatch | extracted array | met |
+| threshold_mismatch, 20 samples | 31 mV | 23.3 mV | ss_cold | flash_thresholds | schematic | met |
+| input_noise, estimate from .noise | 30 uV | 24.3 uV | ss_hot, code of +30 uA | noise | schematic, extracted array | met |
+| input_pin_low / input_pin_high (own rows) | 0.2 V / 1.2 V | 0.29 V / 0.87 V | ff_cold / ss_hot | input_range | schematic, extracted array | met |
+| ladder_servo_pm (own row) | 60 deg | 79.4 deg | ss_cold | ladder_loop | schematic | met |
+| logic_bench | 0 failures | 0 | | logic_bench | RTL | met |
+| DAC array DRC, LVS, unit spread (signoff/dac_array.toml) | 0, match, 0.1 % | 0, match, under 1e-8 % | tt, ss_cold, ff_cold | dac_array_dc | extracted | met |
 | model_sfdr, model_agreement, model stretch rows | | | | | model | not built |
 | logic_setup_slack, logic_hold_slack, logic_route | | | | | | not built |
 
-`signoff run` is the run of signoff/korsense.toml by `.ci/run` in a clean clone; the sine and
-start-up figures come from `signoff sim signoff/korsense.toml BENCH` on the same netlists. The
-ideal-circuit loop, before any transistor, gives a worst SFDR of 83.8 to 85.5 dB for the model row
-(doc/loop_table.rst), so that row has little margin. signoff/pending lists every open row with its
-reason.
+Both planted faults of the models configuration (a Miller capacitor at a quarter of its area, the
+rotator off by one) and the layout fault of the array (unit 6's b half strapped to unit 7) were caught
+in the same run. The run took 6,476 CPU-seconds (19 min 34 s on eight cores). The loop design's
+circuit model gives a worst SFDR of 86.2 dB for the model row (doc/loop_table.rst). signoff/pending
+lists every open row with its reason, including three misses at crossed corners that `make crossed`
+found (doc/design_notes.rst).
 
 ## Ports
 
