@@ -2,8 +2,8 @@
 """Whole-modulator testbenches on transistors: dc_transfer, sine and startup."""
 import argparse
 import math
-import re
 import os
+import re
 import resource
 import subprocess
 import sys
