@@ -45,7 +45,7 @@ test:
 # printed and the plot is still made from the sine record. A progress line comes every minute.
 SIM_OUT := build/sim
 SIM_PLOT := doc/sine_tt.png
-SIM_TITLE := whole modulator on transistors, schematic, tt, -6 dBFS at 40 kHz (make sim)
+SIM_TITLE := whole modulator on transistors, schematic with the extracted DAC array, tt, -6 dBFS at 40 kHz (make sim)
 
 sim: rtl layout
 	@echo "sim: dc_transfer at three DC inputs and sine, tt, four ngspice runs of 4 to 8 minutes each"

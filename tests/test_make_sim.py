@@ -1,16 +1,10 @@
 """make sim runs to its plot whatever signoff sim's exit status is, and fails without a record."""
-import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
-import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-
-pytestmark = pytest.mark.skipif(shutil.which("make") is None or shutil.which("iverilog") is None,
-                                reason="make sim needs make and iverilog")
-
 
 def make_sim(tmp_path, signoff):
     output = tmp_path / "sim"
