@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/dac_array.gds
 
-.PHONY: all rtl layout layout-png logic-bench test sim crossed tables loop signoff check clean
+.PHONY: all rtl layout layout-png logic-bench logic-flow test sim crossed tables loop signoff check clean
 
 all: rtl layout
 
@@ -36,6 +36,10 @@ logic-bench:
 	@mkdir -p build/rtl
 	@iverilog -g2012 -o build/rtl/korsense_logic_tb.vvp tests/logic/korsense_logic_tb.sv $(RTL)
 	@vvp -n build/rtl/korsense_logic_tb.vvp
+
+# routed logic on sky130hd through the OpenROAD flow, in build/logic_flow
+logic-flow:
+	$(PYTHON) benches/logic_flow.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -85,6 +85,7 @@ R1 = 37.09 kΩ and I_u = 1.8 uA, so +50 uA reads 7.300 and -50 uA reads 0.700.
 | `make layout` | the drawn DAC unit array from its Magic script (build/layout/dac_array.gds); `make layout-png` draws doc/dac_array_layout.png |
 | `make crossed` | each block's shortest bench at the crossings of the supply, temperature, device and passive ranges (signoff/crossed), outside CI |
 | `make loop` | the loop design table (doc/loop_table.rst) |
+| `make logic-flow` | the OES logic through the OpenROAD flow on sky130hd (build/logic_flow), then its routed timing at the slow and fast corners with a 5 % derate, and its routing and antenna violations; about 190 CPU-seconds |
 | `make tables` | gm/ID and inverter delay tables of the kit's nfet_01v8 and pfet_01v8 (build/tables) |
 
 CI runs `.ci/run`, which installs the Python packages in requirements.txt and runs `make check`.
@@ -92,7 +93,8 @@ CI runs `.ci/run`, which installs the Python packages in requirements.txt and ru
 ## Sign-off
 
 The project needs the `signoff` tool (`signoff help`) with ngspice, Icarus Verilog, Magic, Netgen,
-KLayout and the SKY130 PDK under `$PDK_ROOT`. `signoff run signoff/korsense.toml` simulates every
+KLayout, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 PDK under
+`$PDK_ROOT`. `signoff run signoff/korsense.toml` simulates every
 bench at the corners in signoff/korsense.limits.toml, with the extracted DAC unit array in place of
 its schematic, and holds each figure to its limit. `signoff run signoff/dac_array.toml` checks the
 drawn array itself: DRC, LVS and its own rows. Only a run whose last line is
@@ -106,7 +108,8 @@ signoff/pending, and a run with open rows ends SIGNOFF OPEN.
 | cells/ | one SPICE subcircuit a file: leaves (listed in signoff/korsense.toml) and the levels above them |
 | layout/ | the Magic script that draws the DAC unit array, and its picture script |
 | rtl/ | the OES logic in SystemVerilog |
-| benches/ | ngspice decks and the whole-modulator testbench script |
+| logic/flow/ | the OpenROAD flow configuration of the logic, its constraints and its timing script |
+| benches/ | ngspice decks, the whole-modulator testbench script and the logic flow script |
 | korsense/ | Python: loop design and output-code measurements |
 | scripts/ | gm/ID tables, loop design table, plots |
 | tests/ | Python tests, the logic testbench, planted faults (tests/faults) |
