@@ -271,6 +271,9 @@ def startup(args):
     print(f"settle_us = {(times[first] - ramp_end) * 1e6:.3f}")
     print(f"final_mean_code = {codes[-window:].mean():.4f}")
     print_cpu(cpu, stop)
+    record = np.column_stack([(times - ramp_end) * 1e6, codes, cm_error_1, cm_error_2])
+    np.savetxt(env["folder"] / "startup.txt", record, fmt="%.6g",
+               header="time_after_ramp_us code cm_error_1_v cm_error_2_v")
 
 
 def main():

@@ -38,6 +38,10 @@ op
 let vg1_cm = (v(vg1p) + v(vg1n)) / 2
 echo "vg1_cm_v = $&vg1_cm"
 noise v(v1p, v1n) iin dec 40 1 40k
+* density on the 10 kOhm scale for the datasheet's plot
+setplot noise1
+let density_10k = inoise_spectrum * 10e3
+wrdata input_noise_density_mid.txt density_10k
 setplot noise2
 let mid = 1e6 * inoise_total * 10e3
 echo "input_noise_mid_uv = $&mid"
