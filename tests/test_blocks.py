@@ -1,0 +1,358 @@
+import math
+
+import numpy as np
+import pytest
+
+from korsense import blocks
+
+FREQUENCY = np.linspace(0.0, 100e6, 21)
+
+
+def two_pole(frequency, dc_gain, first_pole, second_pole):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / first_pole) * (1 + s / second_pole))
+
+
+# op-amp fit
+
+def test_second_pole_from_a_known_phase():
+    gain = two_pole(100e6, 2e4, 3e3, 250e6)
+    phase = math.degrees(np.angle(gain))
+    assert blocks.second_pole(phase, 100e6, 3e3) == pytest.approx(250e6, rel=1e-9)
+    # a pole twice as far lags half as much, near enough to tell apart
+    assert blocks.second_pole(math.degrees(np.angle(two_pole(100e6, 2e4, 3e3, 500e6))), 100e6, 3e3) == \
+        pytest.approx(500e6, rel=1e-9)
+
+
+def test_phase_above_minus_90_gives_no_pole():
+    assert blocks.second_pole(-61.8, 100e6, 3e3) is None
+
+
+@pytest.mark.parametrize("phase", [10.0, 170.0, -180.0, math.nan])
+def test_phase_no_two_pole_amplifier_gives_raises(phase):
+    with pytest.raises(blocks.BlockError):
+        blocks.second_pole(phase, 100e6, 3e3)
+
+
+def test_amplifier_known_answer():
+    gain = two_pole(FREQUENCY, 2e4, 3e3, 250e6)
+    fit = blocks.amplifier(FREQUENCY, gain)
+    assert fit["gain"] == pytest.approx(2e4, rel=1e-12)
+    # 5 MHz is far above the first pole and well below the second
+    assert fit["gbw_hz"] == pytest.approx(6e7, rel=1e-3)
+    assert fit["pole_hz"] == pytest.approx(250e6, rel=1e-6)
+
+
+def test_amplifier_with_inverted_gain_raises():
+    with pytest.raises(blocks.BlockError):
+        blocks.amplifier(FREQUENCY, -two_pole(FREQUENCY, 2e4, 3e3, 250e6))
+
+
+def test_amplifier_without_its_points_raises():
+    frequency = np.linspace(1e6, 100e6, 21)
+    with pytest.raises(blocks.BlockError, match="0 Hz"):
+        blocks.amplifier(frequency, two_pole(frequency, 2e4, 3e3, 250e6))
+
+
+# RC networks
+
+def test_series_rc_known_answer():
+    omega = 2 * math.pi * 5e6
+    r, c = blocks.series_rc(11.69e3 + 1 / (1j * omega * 5e-12), 5e6)
+    assert r == pytest.approx(11.69e3, rel=1e-12)
+    assert c == pytest.approx(5e-12, rel=1e-12)
+
+
+def test_inductive_branch_raises():
+    with pytest.raises(blocks.BlockError):
+        blocks.series_rc(1e3 + 2e3j, 5e6)
+
+
+def test_resistance_needs_a_positive_result():
+    assert blocks.resistance(0.1, 2.7e-6) == pytest.approx(37037.04, rel=1e-6)
+    with pytest.raises(blocks.BlockError):
+        blocks.resistance(0.1, -2.7e-6)
+    with pytest.raises(blocks.BlockError):
+        blocks.resistance(0.1, 0.0)
+
+
+def test_virtual_ground_capacitance_known_answer():
+    omega = 2 * np.pi * FREQUENCY
+    r, c = 40e3, 5e-12
+    node = np.full(FREQUENCY.size, 0.2 + 0.1j)
+    source = np.full(FREQUENCY.size, 0.05 + 0j)
+    middle = np.full(FREQUENCY.size, -0.3 + 0.4j)
+    # 0.1 pF on the network side and 0.3 pF at the op-amp input, whose node differs by the injection
+    rest = 1j * omega * 0.1e-12 * node
+    through = rest - (source - node) / r - (middle - node) * 1j * omega * c
+    injected = np.where(omega > 0, -through / (1j * np.where(omega > 0, omega, 1) * 0.3e-12), 1.0)
+    zero = np.zeros(FREQUENCY.size, dtype=complex)
+    vectors = {"frequency": FREQUENCY, "g": node, "i": injected, "s": source, "m": middle, "t": through, "0": zero}
+    value = blocks.virtual_ground_capacitance(vectors, ("g", "0"), ("i", "0"), ("s", "0"), ("m", "0"),
+                                              ("t", "0"), r, c)
+    assert value == pytest.approx(0.4e-12, rel=1e-9)
+    # the same currents read against twice the integrating capacitor leave a negative capacitance
+    with pytest.raises(blocks.BlockError):
+        blocks.virtual_ground_capacitance(vectors, ("g", "0"), ("i", "0"), ("s", "0"), ("m", "0"),
+                                          ("t", "0"), r, 2 * c)
+
+
+# thresholds
+
+def test_thresholds_from_taps():
+    taps = [0.7 + 0.066 * k for k in range(8)]
+    thresholds = blocks.thresholds_from_taps(taps)
+    assert thresholds[7] == pytest.approx(7 * 0.066)
+    assert thresholds[0] == pytest.approx(-7 * 0.066)
+    assert thresholds[4] == pytest.approx(0.066)
+    with pytest.raises(blocks.BlockError):
+        blocks.thresholds_from_taps(list(reversed(taps)))
+    with pytest.raises(blocks.BlockError):
+        blocks.thresholds_from_taps(taps[:7])
+
+
+def test_thresholds_from_search():
+    offsets = [-1.0, 0.0, 0.5, 0.0, 3.0, 0.0, 0.0, 9.5]
+    thresholds = blocks.thresholds_from_search(offsets, 437.5)
+    # the outer comparators sit at the whole span, T7 - T0, from the centre
+    assert thresholds[7] == pytest.approx(0.4375 + 0.0095)
+    assert thresholds[0] == pytest.approx(-0.4375 - 0.001)
+    assert thresholds[4] == pytest.approx(0.0625 + 0.003)
+    with pytest.raises(blocks.BlockError):
+        blocks.thresholds_from_search(offsets, -437.5)
+
+
+def test_offsets_that_reorder_the_thresholds_raise():
+    with pytest.raises(blocks.BlockError):
+        blocks.thresholds_from_search([0, 0, 0, 70.0, -70.0, 0, 0, 0], 437.5)
+
+
+# noise
+
+def test_band_rms_of_white_noise():
+    frequency = np.logspace(0, 4.6, 47)
+    assert blocks.band_rms(frequency, np.full(47, 1e-7), 1.0, 40e3) == pytest.approx(1e-7 * math.sqrt(39999))
+
+
+def test_band_rms_of_flicker_noise_on_a_coarse_grid():
+    frequency = np.logspace(0, 4.6, 6)
+    density = 1e-6 / np.sqrt(frequency)
+    assert blocks.band_rms(frequency, density, 1.0, 40e3) == pytest.approx(1e-6 * math.sqrt(math.log(40e3)), rel=1e-9)
+
+
+def test_band_rms_outside_its_spectrum_raises():
+    frequency = np.logspace(1, 4.6, 37)
+    with pytest.raises(blocks.BlockError):
+        blocks.band_rms(frequency, np.full(37, 1e-7), 1.0, 40e3)
+    with pytest.raises(blocks.BlockError):
+        blocks.band_rms(frequency, np.zeros(37), 10.0, 40e3)
+
+
+# ngspice output
+
+def test_printed_figures():
+    output = "Doing analysis\ndc_tap0 = 7.2634940611e-01\nerrorraw   -6.1e-06\ndc_unit0 = 1.8e-06\n"
+    assert blocks.printed(output, ["dc_tap0", "dc_unit0"]) == {"dc_tap0": 0.72634940611, "dc_unit0": 1.8e-06}
+
+
+@pytest.mark.parametrize("output", [
+    "dc_tap0 = 0.7\n",
+    "dc_tap0 = 0.7\ndc_unit0 = 1.2.3\n",
+    "dc_tap0 = 0.7\ndc_unit0 = nan\n",
+    "dc_tap0 = 0.7\ndc_tap0 = 0.7\ndc_unit0 = 1e-6\n",
+])
+def test_missing_garbled_or_repeated_figures_raise(output):
+    with pytest.raises(blocks.BlockError):
+        blocks.printed(output, ["dc_tap0", "dc_unit0"])
+
+
+def test_failure_lines():
+    assert blocks.FAILURES.search("Error: no such vector dc_unit0")
+    assert blocks.FAILURES.search("AC operating point failed -")
+    assert blocks.FAILURES.search("Warning: no such plot named noise2")
+    assert not blocks.FAILURES.search("errorraw                          -6.19987e-06")
+    assert not blocks.FAILURES.search("Note: Dynamic gmin stepping completed")
+
+
+def write_vectors(path, header, rows):
+    path.write_text(" ".join(header) + "\n" + "".join(" ".join(f"{x:.6e}" for x in row) + "\n" for row in rows))
+
+
+def test_read_vectors(tmp_path):
+    path = tmp_path / "ac.txt"
+    write_vectors(path, ["frequency", "v(a)", "v(a)", "i(b)", "i(b)"], [[0, 1, 0, 2, 0], [5e6, 0.5, -0.5, 1, 1]])
+    vectors = blocks.read_vectors(path, ["v(a)", "i(b)"])
+    assert vectors["v(a)"][1] == 0.5 - 0.5j
+    assert vectors["i(b)"][1] == 1 + 1j
+    assert list(vectors["frequency"]) == [0, 5e6]
+
+
+def test_read_vectors_failures(tmp_path):
+    path = tmp_path / "ac.txt"
+    with pytest.raises(blocks.BlockError, match="no data file"):
+        blocks.read_vectors(path, ["v(a)"])
+    write_vectors(path, ["frequency", "v(b)", "v(b)"], [[0, 1, 0], [5e6, 1, 1]])
+    with pytest.raises(blocks.BlockError):
+        blocks.read_vectors(path, ["v(a)"])
+    path.write_text("frequency v(a) v(a)\n0 1 0\n5e6 x 1\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_vectors(path, ["v(a)"])
+    write_vectors(path, ["frequency", "v(a)", "v(a)"], [[0, 1, 0]])
+    with pytest.raises(blocks.BlockError):
+        blocks.read_vectors(path, ["v(a)"])
+
+
+# parameter file
+
+def full_set():
+    return {name: float(index + 1) for index, name in enumerate(blocks.PARAMETERS)}
+
+
+def test_parameter_text_lists_every_name_once():
+    text = blocks.parameter_text(full_set(), "test")
+    lines = [line for line in text.splitlines() if not line.startswith("#")]
+    assert [line.split(" = ")[0] for line in lines] == blocks.PARAMETERS
+    assert "noise_v_rthz = 32\n" in text
+
+
+@pytest.mark.parametrize("change", ["missing", "unknown", "nan"])
+def test_incomplete_parameter_set_raises(change):
+    values = full_set()
+    if change == "missing":
+        del values["cp1_f"]
+    elif change == "unknown":
+        values["cp3_f"] = 1.0
+    else:
+        values["unit3_a"] = math.nan
+    with pytest.raises(blocks.BlockError):
+        blocks.parameter_text(values, "test")
+
+
+# the whole set, with ngspice replaced by known circuits
+
+AMP1 = (2e4, 3e3, 250e6)
+AMP2 = (1.5e4, 2e3, 400e6)
+R1, C1, RZ1 = 37e3, 5e-12, 11.7e3
+R2, C2, RZ2 = 51e3, 2e-12, 86e3
+
+
+def injection_run(amp, r, c, cp_outside, cp_input):
+    """Differential vectors of an injection run: 1 V between the virtual ground and the op-amp
+    input, the input resistor's far end and the integrating capacitor's far end at AC ground."""
+    omega = 2 * np.pi * FREQUENCY
+    outside = 1 / r + 1j * omega * (c + cp_outside)
+    inside = 1j * omega * cp_input
+    ground = -inside / (outside + inside)
+    op_input = ground + 1
+    return {"out": two_pole(FREQUENCY, *amp) * op_input, "in": op_input, "ground": ground,
+            "through": -inside * op_input}
+
+
+def write_run(path, names, columns):
+    rows = []
+    for index, frequency in enumerate(FREQUENCY):
+        row = [frequency]
+        for name in names:
+            row += [columns[name][index].real, columns[name][index].imag]
+        rows.append(row)
+    write_vectors(path, ["frequency"] + [name for name in names for _ in range(2)], rows)
+
+
+def halves(columns, p, n, value):
+    columns[p] = value / 2
+    columns[n] = -value / 2
+
+
+def fake_front_end(folder):
+    omega = 2 * np.pi * np.where(FREQUENCY > 0, FREQUENCY, 1)
+    zero = np.zeros(FREQUENCY.size, dtype=complex)
+    first = injection_run(AMP1, R1, C1, 0.1e-12, 0.3e-12)
+    columns = {"i(vt1gn)": 1 / (RZ1 + 1 / (1j * omega * C1)), "i(vt2gn)": 1 / (RZ2 + 1 / (1j * omega * C2))}
+    halves(columns, "v(v1p)", "v(v1n)", first["out"])
+    halves(columns, "v(inp1)", "v(inn1)", first["in"])
+    halves(columns, "v(vg1p)", "v(vg1n)", first["ground"])
+    halves(columns, "i(vinj1p)", "i(vinj1n)", first["through"])
+    for name in ("v(iinp)", "v(iinn)", "v(xrc1.zp)", "v(xrc1.zn)"):
+        columns[name] = zero
+    write_run(folder / "amp1_ac.txt", blocks.AMP1_VECTORS, columns)
+
+    second = injection_run(AMP2, R2, C2, 0.02e-12, 0.1e-12)
+    columns = {}
+    halves(columns, "v(v2p)", "v(v2n)", second["out"])
+    halves(columns, "v(inp2)", "v(inn2)", second["in"])
+    halves(columns, "v(vg2p)", "v(vg2n)", second["ground"])
+    halves(columns, "i(vinj2p)", "i(vinj2n)", second["through"])
+    for name in ("v(v1p)", "v(v1n)", "v(xrc2.zp)", "v(xrc2.zn)"):
+        columns[name] = zero
+    write_run(folder / "amp2_ac.txt", blocks.AMP2_VECTORS, columns)
+
+    frequency = np.logspace(0, 4.6, 47)
+    (folder / "noise.txt").write_text("frequency inoise_spectrum\n"
+                                      + "".join(f"{f:.8e} 1e-11\n" for f in frequency))
+    dc = {f"dc_unit{k}": 1.8e-6 + 1e-9 * k for k in range(8)}
+    dc.update({f"dc_tap{k}": 0.7 + 0.0625 * k for k in range(8)})
+    dc.update({"dc_termination_v": 0.02, "dc_termination_i": 2e-6, "dc_r1_v": 0.1, "dc_r1_i": 0.1 / R1,
+               "dc_r2_v": 0.1, "dc_r2_i": 0.1 / R2})
+    return "".join(f"{name} = {value:.10e}\n" for name, value in dc.items())
+
+
+def test_measure_maps_every_figure(tmp_path, monkeypatch):
+    def run(folder, name, text):
+        assert name == "front_end"
+        return fake_front_end(folder), 1.5
+
+    monkeypatch.setattr(blocks, "run", run)
+    values, notes, cpu = blocks.measure({"header": "h", "netlist": "n", "vdd": 1.8}, tmp_path)
+    assert values["termination_ohm"] == pytest.approx(10e3)
+    assert (values["r1_ohm"], values["c1_f"], values["rz1_ohm"]) == pytest.approx((R1, C1, RZ1))
+    assert (values["r2_ohm"], values["c2_f"], values["rz2_ohm"]) == pytest.approx((R2, C2, RZ2))
+    assert values["cp1_f"] == pytest.approx(0.4e-12, rel=1e-6)
+    assert values["cp2_f"] == pytest.approx(0.12e-12, rel=1e-6)
+    assert values["amp1_gain"] == pytest.approx(AMP1[0])
+    assert values["amp1_gbw_hz"] == pytest.approx(AMP1[0] * AMP1[1], rel=1e-3)
+    assert values["amp1_pole_hz"] == pytest.approx(AMP1[2], rel=1e-6)
+    assert values["amp2_gain"] == pytest.approx(AMP2[0])
+    assert values["amp2_gbw_hz"] == pytest.approx(AMP2[0] * AMP2[1], rel=1e-3)
+    assert values["amp2_pole_hz"] == pytest.approx(AMP2[2], rel=1e-6)
+    assert values["threshold7_v"] == pytest.approx(0.4375)
+    assert values["threshold3_v"] == pytest.approx(-0.0625)
+    assert [values[f"unit{k}_a"] for k in range(8)] == pytest.approx([1.8e-6 + 1e-9 * k for k in range(8)])
+    # 10 pA/rtHz into 10 kOhm, white from 1 Hz to 40 kHz
+    assert values["noise_v_rthz"] == pytest.approx(1e-7 * math.sqrt(39999 / 40000), rel=1e-9)
+    assert values["delay_clocks"] == 0.5
+    assert cpu == {"front_end": 1.5}
+    assert blocks.parameter_text(values, "test").count(" = ") == len(blocks.PARAMETERS)
+    assert any("ladder taps" in note for note in notes)
+
+
+def test_measure_with_a_figure_missing_raises(tmp_path, monkeypatch):
+    def run(folder, name, text):
+        return fake_front_end(folder).replace("dc_unit5", "dc_unitx"), 1.0
+
+    monkeypatch.setattr(blocks, "run", run)
+    with pytest.raises(blocks.BlockError, match="dc_unit5"):
+        blocks.measure({"header": "h", "netlist": "n", "vdd": 1.8}, tmp_path)
+
+
+def test_measure_with_a_failed_search_raises(tmp_path, monkeypatch):
+    def run(folder, name, text):
+        if name == "front_end":
+            return fake_front_end(folder), 1.0
+        return "a trip point fell outside its search window of +-40 mV\n", 30.0
+
+    monkeypatch.setattr(blocks, "run", run)
+    with pytest.raises(blocks.BlockError, match="trip0_offset_mv"):
+        blocks.measure({"header": "h", "netlist": "n", "vdd": 1.8}, tmp_path, trip_search=True)
+
+
+def test_measure_takes_the_searched_thresholds(tmp_path, monkeypatch):
+    search = "".join(f"trip{k}_offset_mv = {k - 3:.1f}\n" for k in range(8)) + "span_mv = 465.0\n"
+
+    def run(folder, name, text):
+        return (fake_front_end(folder), 1.0) if name == "front_end" else (search, 30.0)
+
+    monkeypatch.setattr(blocks, "run", run)
+    values, notes, cpu = blocks.measure({"header": "h", "netlist": "n", "vdd": 1.8}, tmp_path, trip_search=True)
+    assert values["threshold7_v"] == pytest.approx(0.465 + 0.004)
+    assert values["threshold0_v"] == pytest.approx(-0.465 - 0.003)
+    assert cpu == {"front_end": 1.0, "trip_search": 30.0}
