@@ -7,16 +7,32 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/dac_array.gds
+MODEL_SOURCES := model/model_parameters.sv $(RTL) model/gaussian_noise.sv model/sense_source.sv \
+	model/active_rc_integrator.sv model/analog_loop.sv model/flash_adc.sv model/current_dac.sv \
+	model/korsense_model.sv
+MODEL := build/model/korsense_model
 
-.PHONY: all rtl layout layout-png logic-bench test sim crossed tables loop signoff check clean
+.PHONY: all rtl layout layout-png logic-bench model test sim crossed tables loop signoff check clean
 
-all: rtl layout
+all: rtl layout model
 
 rtl: build/rtl/korsense_logic.vvp
 
 build/rtl/korsense_logic.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# Real-number model of the modulator around the chip's OES logic. The model is small, so it is
+# compiled as one file without precompiled headers, and Verilator's run-time library, which is off
+# the hot path, without optimisation; both save build time.
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES) model/korsense_model_main.cpp
+	@mkdir -p $(@D)
+	verilator --cc --exe --build -j 2 -Wall -O3 --top-module korsense_model -Mdir build/model/obj \
+		-o ../korsense_model -MAKEFLAGS "VM_PARALLEL_BUILDS=0 OPT_FAST=-O2 OPT_GLOBAL=-O0" \
+		$(MODEL_SOURCES) model/korsense_model_main.cpp >build/model/build.log 2>&1 \
+		|| { tail -30 build/model/build.log; exit 1; }
 
 # DAC unit array GDS from its Magic script. Magic ends at the end of its input even after a
 # script error, so the target checks that the GDS was written.
@@ -37,7 +53,7 @@ logic-bench:
 	@iverilog -g2012 -o build/rtl/korsense_logic_tb.vvp tests/logic/korsense_logic_tb.sv $(RTL)
 	@vvp -n build/rtl/korsense_logic_tb.vvp
 
-test:
+test: model
 	$(PYTHON) -m pytest -q tests
 
 # Whole modulator at tt: DC inputs and a -6 dBFS sine, with a plot of the sine record.
@@ -84,7 +100,7 @@ signoff: rtl layout
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-check: rtl layout test
+check: rtl layout model test
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

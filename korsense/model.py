@@ -1,0 +1,238 @@
+"""Real-number model of the modulator: parameter files and runs of its Verilator build (make model)."""
+import math
+import re
+import resource
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+BINARY = Path(__file__).resolve().parent.parent / "build" / "model" / "korsense_model"
+CLOCK_HZ = 10.24e6
+NOISE_SCALE_OHM = 10e3
+LEVELS = 8
+LADDER_STEP_V = 0.125
+
+NAMES = (
+    "termination_ohm",
+    "r1_ohm", "c1_f", "rz1_ohm",
+    "r2_ohm", "c2_f", "rz2_ohm",
+    "cp1_f", "cp2_f",
+    "amp1_gain", "amp1_gbw_hz", "amp1_pole_hz",
+    "amp2_gain", "amp2_gbw_hz", "amp2_pole_hz",
+    *(f"threshold{k}_v" for k in range(LEVELS)),
+    *(f"unit{k}_a" for k in range(LEVELS)),
+    "noise_v_rthz",
+    "delay_clocks",
+)
+
+# the model's own reader takes exactly this
+NUMBER = re.compile(r"[+-]?(\d+(\.\d*)?|\.\d+)([eE][+-]?\d+)?")
+NAME = re.compile(r"[a-z0-9_]+")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def parse_parameters(text, source="parameters"):
+    """Every name exactly once as `name = value`; whole-line comments start with #."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        name, equals, value = line.partition("=")
+        name, value = name.strip(), value.strip()
+        if not equals or not NAME.fullmatch(name) or not NUMBER.fullmatch(value):
+            raise ModelError(f"{source} line {number} is not 'name = number': {line}")
+        if name not in NAMES:
+            raise ModelError(f"{source} line {number}: unknown parameter {name}")
+        if name in values:
+            raise ModelError(f"{source} line {number}: {name} is given twice")
+        values[name] = float(value)
+        if not math.isfinite(values[name]):
+            raise ModelError(f"{source} line {number}: {name} = {value} is not finite")
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise ModelError(f"{source} has no {', '.join(missing)}")
+    return values
+
+
+def read_parameters(path):
+    return parse_parameters(Path(path).read_text(), str(path))
+
+
+def format_parameters(parameters):
+    unknown = sorted(set(parameters) - set(NAMES))
+    missing = [name for name in NAMES if name not in parameters]
+    if unknown or missing:
+        raise ModelError(f"parameters: unknown {unknown}, missing {missing}")
+    lines = []
+    for name in NAMES:
+        value = float(parameters[name])
+        if not math.isfinite(value):
+            raise ModelError(f"parameters: {name} = {value} is not finite")
+        lines.append(f"{name} = {value!r}")
+    return "\n".join(lines) + "\n"
+
+
+def write_parameters(path, parameters, comment=None):
+    header = "".join(f"# {line}\n" for line in comment.splitlines()) if comment else ""
+    Path(path).write_text(header + format_parameters(parameters))
+
+
+def design_parameters():
+    """Design values with ideal thresholds, equal units and no noise, and the loaded op-amps of
+    the tt corner from the loop design table (scripts/loop_design.py)."""
+    parameters = {
+        "termination_ohm": 10e3,
+        "r1_ohm": 37.09e3, "c1_f": 5e-12, "rz1_ohm": 11.69e3,
+        "r2_ohm": 51.25e3, "c2_f": 2e-12, "rz2_ohm": 86.3e3,
+        "cp1_f": 0.5e-12, "cp2_f": 0.15e-12,
+        "amp1_gain": 3000.0, "amp1_gbw_hz": 73.5e6, "amp1_pole_hz": 1e9,
+        "amp2_gain": 3000.0, "amp2_gbw_hz": 35.9e6, "amp2_pole_hz": 300e6,
+        "noise_v_rthz": 0.0,
+        "delay_clocks": 0.5,
+    }
+    for k in range(LEVELS):
+        parameters[f"threshold{k}_v"] = (k - 3.5) * LADDER_STEP_V
+        parameters[f"unit{k}_a"] = 1.8e-6
+    return parameters
+
+
+def ideal_parameters():
+    """The design's resistors, capacitors, units and ladder around near-ideal op-amps.
+
+    The op-amps' GBW of 200 MHz is about the most that 64 steps a clock take (208 MHz) and some
+    20 times the clock; their DC gain is 10^6, their second pole 2 GHz, and the virtual grounds
+    carry 20 fF."""
+    return dict(design_parameters(), cp1_f=20e-15, cp2_f=20e-15,
+                amp1_gain=1e6, amp1_gbw_hz=200e6, amp1_pole_hz=2e9,
+                amp2_gain=1e6, amp2_gbw_hz=200e6, amp2_pole_hz=2e9)
+
+
+def ideal_mean_code(parameters, input_a):
+    """Mid code plus the input's share of the mean unit current."""
+    unit = sum(parameters[f"unit{k}_a"] for k in range(LEVELS)) / LEVELS
+    termination = parameters["termination_ohm"]
+    return 4.0 + input_a * termination / ((termination + 2 * parameters["r1_ohm"]) * unit)
+
+
+@dataclass
+class Stimulus:
+    """I_in(t) = dc + amplitude sin(2 pi cycles t / (points Ts)), t from the first recorded clock."""
+    input_dc_a: float = 0.0
+    input_amplitude_a: float = 0.0
+    input_cycles: int = 0
+    record_points: int = 65536
+    settle_clocks: int = 300
+
+
+@dataclass
+class Run:
+    codes: np.ndarray
+    cpu_s: float
+    folder: Path
+    # differential flash input at each recorded decision, when asked for
+    quantizer_input_v: np.ndarray = None
+
+
+def read_codes(path, points):
+    try:
+        lines = Path(path).read_text().split()
+    except OSError as error:
+        raise ModelError(f"model wrote no codes: {error}") from error
+    if len(lines) != points:
+        raise ModelError(f"{path} has {len(lines)} codes, expected {points}")
+    if not all(line.isdigit() for line in lines):
+        raise ModelError(f"{path} holds something other than codes")
+    codes = np.array([int(line) for line in lines], dtype=np.int64)
+    if codes.min() < 0 or codes.max() > LEVELS:
+        raise ModelError(f"{path} has a code outside 0 to {LEVELS}")
+    return codes
+
+
+def read_samples(path, points):
+    try:
+        samples = np.loadtxt(path, dtype=float, ndmin=1)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read the flash input samples: {error}") from error
+    if samples.size != points or not np.all(np.isfinite(samples)):
+        raise ModelError(f"{path} has {samples.size} finite samples, expected {points}")
+    return samples
+
+
+def run(parameters, stimulus, folder, seed=1, steps=64, binary=BINARY, parameter_file=None,
+        quantizer_input=False):
+    """Write the parameter file into folder, run the model and return its codes and CPU seconds.
+
+    parameter_file, when given, is passed as it is instead of one written from parameters."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not Path(binary).is_file():
+        raise ModelError(f"no model binary at {binary}: run make model")
+    if parameter_file is None:
+        parameter_file = folder / "parameters.txt"
+        write_parameters(parameter_file, parameters)
+    codes_file = folder / "codes.txt"
+    codes_file.unlink(missing_ok=True)
+    arguments = [
+        str(binary),
+        f"+parameters={parameter_file}",
+        f"+input_dc_a={float(stimulus.input_dc_a)!r}",
+        f"+input_amplitude_a={float(stimulus.input_amplitude_a)!r}",
+        f"+input_cycles={int(stimulus.input_cycles)}",
+        f"+record_points={int(stimulus.record_points)}",
+        f"+settle_clocks={int(stimulus.settle_clocks)}",
+        f"+noise_seed={int(seed)}",
+        f"+steps_per_clock={int(steps)}",
+        f"+codes={codes_file}",
+    ]
+    samples_file = folder / "quantizer_input.txt"
+    samples_file.unlink(missing_ok=True)
+    if quantizer_input:
+        arguments.append(f"+quantizer_input={samples_file}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        lines = (result.stdout + result.stderr).strip().splitlines()
+        reasons = [line[line.index("model:"):] for line in lines if "model:" in line]
+        reason = reasons[0] if reasons else lines[-1] if lines else "no message"
+        raise ModelError(f"model exited with {result.returncode}: {reason}")
+    points = int(stimulus.record_points)
+    samples = read_samples(samples_file, points) if quantizer_input else None
+    return Run(read_codes(codes_file, points), cpu_s, folder, samples)
+
+
+GOLDEN_GAMMA = np.uint64(0x9E3779B97F4A7C15)
+
+
+def mix(values):
+    values = np.asarray(values, dtype=np.uint64)
+    values = (values ^ (values >> np.uint64(30))) * np.uint64(0xBF58476D1CE4E5B9)
+    values = (values ^ (values >> np.uint64(27))) * np.uint64(0x94D049BB133111EB)
+    return values ^ (values >> np.uint64(31))
+
+
+def noise_samples(seed, count):
+    """The model's unit Gaussian samples for a seed, in its order (one a step)."""
+    pairs = (count + 1) // 2
+    start = mix(np.array([seed], dtype=np.uint64))[0]
+    counters = start + GOLDEN_GAMMA * np.arange(1, 2 * pairs + 1, dtype=np.uint64)
+    fractions = (mix(counters) >> np.uint64(11)).astype(float) * 2.0 ** -53
+    radius = np.sqrt(-2.0 * np.log(1.0 - fractions[0::2]))
+    angle = 2 * math.pi * fractions[1::2]
+    samples = np.empty(2 * pairs)
+    samples[0::2] = radius * np.cos(angle)
+    samples[1::2] = radius * np.sin(angle)
+    return samples[:count]
+
+
+def noise_sigma_a(parameters, steps):
+    """Input current noise per step: density / 10 kOhm times sqrt(f_step / 2)."""
+    return parameters["noise_v_rthz"] / NOISE_SCALE_OHM * math.sqrt(CLOCK_HZ * steps / 2)

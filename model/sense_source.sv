@@ -1,0 +1,56 @@
+// Sense current at the start, middle and end of each step: DC, a coherent sine with time zero at
+// the first recorded clock, and the input noise current, held over the step
+
+`timescale 1ns / 1ps
+
+module sense_source (
+    input real         dc_a,
+    input real         amplitude_a,
+    input longint      cycles,
+    input longint      record_points,
+    input longint      settle_clocks,
+    input int          steps,
+    input real         noise_sigma_a,
+    input logic [63:0] noise_seed
+);
+
+    localparam real TWO_PI = 6.283185307179586;
+
+    // sine phase in units of a record length over cycles x 2 x steps
+    longint period_half_steps;
+    longint turns;
+    real    clean_end_a;
+
+    gaussian_noise noise ();
+
+    function automatic real clean_current();
+        return dc_a + amplitude_a * $sin(TWO_PI * real'(turns) / real'(period_half_steps));
+    endfunction
+
+    function automatic void next_half_step();
+        turns += cycles;
+        if (turns >= period_half_steps)
+            turns -= period_half_steps;
+    endfunction
+
+    function automatic void start();
+        period_half_steps = 2 * record_points * steps;
+        turns = -((cycles * 2 * settle_clocks * steps) % period_half_steps);
+        if (turns < 0)
+            turns += period_half_steps;
+        clean_end_a = clean_current();
+        noise.start(noise_seed);
+    endfunction
+
+    function automatic void next_step(output real start_a, output real middle_a, output real end_a);
+        real noise_a;
+        noise_a = noise_sigma_a > 0.0 ? noise_sigma_a * noise.sample() : 0.0;
+        start_a = clean_end_a + noise_a;
+        next_half_step();
+        middle_a = clean_current() + noise_a;
+        next_half_step();
+        clean_end_a = clean_current();
+        end_a = clean_end_a + noise_a;
+    endfunction
+
+endmodule
