@@ -1,14 +1,8 @@
 // One active-RC integrator of the loop filter as a per-side half circuit: the input resistor into
-// the virtual ground VG, the feedback branch Rz in series with C from VG to the output, the node
-// capacitance cp at VG, and a loaded two-pole op-amp (an integrating first stage with finite DC
-// gain, then the second pole). The analog loop calls prepare once and advance every step.
-//
-// A step is the fourth-order exponential Runge-Kutta scheme of Cox and Matthews with each node's
-// own decay rate taken exactly. The second pole, and VG when cp is small, are far faster than a
-// step, and this keeps them stable where explicit RK4 is not. The output is carried as its lag
-// behind the first stage, so that the second pole's node is driven by the slow first stage rather
-// than by the pole frequency times it; this keeps the scheme accurate up to poles of many GHz.
-// Only the op-amp's own loop is left explicit, so its GBW must stay below about 2 / (2 pi step).
+// the virtual ground VG, Rz in series with C from VG to the output, the node capacitance cp at VG,
+// and a loaded op-amp with finite DC gain, GBW and a second pole. The analog loop calls prepare
+// once and advance every step. A step is the fourth-order exponential Runge-Kutta scheme of Cox and
+// Matthews, which takes each node's own decay exactly.
 
 `timescale 1ns / 1ps
 
@@ -30,6 +24,12 @@ module active_rc_integrator (
     localparam int STAGE = 2;   // op-amp first-stage output
     localparam int LAG   = 3;   // output less STAGE, across the second pole
 
+    // The second pole and a VG with small cp decay far within a step, where explicit RK4 is
+    // unstable. The output is carried as its lag behind the first stage, so that the pole's node is
+    // driven by that slow stage and not by the pole frequency times it; against the output itself as
+    // the node this is a hundred times more accurate at 2 GHz. The op-amp's own loop stays explicit,
+    // so the top refuses a GBW above 2 / (2 pi step).
+
     typedef real nodes_t [4];
 
     nodes_t node;
@@ -41,7 +41,7 @@ module active_rc_integrator (
     nodes_t middle_weight;
     nodes_t end_weight;
 
-    // reciprocals, so that a step has no division
+    // reciprocals, to keep divisions out of the step
     real input_siemens;
     real zero_siemens;
     real per_cp_f;
@@ -65,7 +65,7 @@ module active_rc_integrator (
         rate[LAG]   = -pole_rad_s * at[LAG] - rate[STAGE];
     endfunction
 
-    // slope less each node's own decay, which the exponential weights carry
+    // slope less the node's own decay
     function automatic void rest(input nodes_t at, input real source_v, input real injected_a,
                                  output nodes_t rate);
         slope(at, source_v, injected_a, rate);
@@ -73,7 +73,7 @@ module active_rc_integrator (
             rate[k] += decay_rate[k] * at[k];
     endfunction
 
-    // phi_order(z) = sum over n of z^n / (n + order)!, by its series while |z| < 1
+    // sum over n of z^n / (n + order)!
     function automatic real phi(int order, real z);
         /*verilator no_inline_task*/
         real value;
@@ -127,8 +127,8 @@ module active_rc_integrator (
         end
     endfunction
 
-    // One step with the source at the step's start, its middle (twice) and its end. The output at
-    // the same four points drives the integrator that follows.
+    // The source comes at the step's start, middle (twice) and end, and the output at the same four
+    // points drives the integrator that follows.
     function automatic void advance(input nodes_t source_v, input real injected_a, output nodes_t out_stages_v);
         nodes_t start_rest;
         nodes_t first_middle;
@@ -156,7 +156,7 @@ module active_rc_integrator (
             node[k] = step_decay[k] * node[k] + start_weight[k] * start_rest[k]
                     + middle_weight[k] * (first_middle_rest[k] + second_middle_rest[k])
                     + end_weight[k] * end_rest[k];
-            // a diverging step fails the run rather than giving codes
+            // divergence check
             if (!(node[k] < 1.0e3 && node[k] > -1.0e3))
                 $fatal(1, "model: integrator node %0d left +-1 kV (%g V): too few steps a clock?", k, node[k]);
         end

@@ -1,6 +1,5 @@
-// Analog part of the loop, per side: the sense current with its noise into the first integrator,
-// whose output drives the second. Each tick marks a clock edge, and the loop integrates up to it
-// in whole steps with the DAC current as it stood over that time.
+// Analog part of the loop per side: sense current and noise into both integrators. Each tick marks
+// a clock edge, and the loop integrates up to it in whole steps with the DAC current as it stood.
 
 `timescale 1ns / 1ps
 
@@ -64,7 +63,7 @@ module analog_loop (
             real sense_start_a, sense_middle_a, sense_end_a;
             real sense_v [4];
             real v1_stages [4];
-            // nothing follows the second integrator
+            // unused: nothing follows integrator2
             /* verilator lint_off UNUSEDSIGNAL */
             real v2_stages [4];
             /* verilator lint_on UNUSEDSIGNAL */

@@ -1,6 +1,4 @@
-// Eight-unit NRZ current DAC. The latches take SEL on the falling clock edge; a selected unit
-// pushes its current into the side and an unselected one into the other, so per side the DAC
-// gives half the signed sum.
+// Eight-unit NRZ current DAC with SEL latched on the falling clock edge
 
 `timescale 1ns / 1ps
 
@@ -21,6 +19,7 @@ module current_dac (
             latched <= select;
     end
 
+    // A selected unit feeds this side, an unselected one the other: half the signed sum per side.
     always_comb begin
         side_a = 0.0;
         for (int k = 0; k < 8; k++)

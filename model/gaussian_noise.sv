@@ -1,5 +1,4 @@
-// Seeded Gaussian samples of unit variance. A SplitMix64 sequence gives the uniform numbers and
-// the Box-Muller transform turns each pair of them into two samples.
+// Seeded unit Gaussian samples: SplitMix64 uniforms through the Box-Muller transform
 
 `timescale 1ns / 1ps
 

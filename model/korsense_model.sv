@@ -1,8 +1,7 @@
-// Real-number model of the modulator, for Verilator. The loop filter, flash and DAC are modelled
-// per side around the chip's own OES logic (korsense_logic), so the element selection is the
-// chip's. The harness pulses rst_n once the parameter file has been read, then gives a tick for
-// every edge of CLK. CLK falls delay_clocks after it rises, when the DAC latches take SEL, so its
-// duty is the excess loop delay.
+// Real-number model of the modulator for Verilator: loop filter, flash and DAC around the chip's
+// own OES logic, so the element selection is the chip's. The harness pulses rst_n once the
+// parameter file is read and then ticks every edge of CLK. CLK falls delay_clocks after it rises,
+// when the DAC latches take SEL, so its duty is the excess loop delay.
 
 `timescale 1ns / 1ps
 
@@ -14,10 +13,10 @@ module korsense_model (
     import model_parameters::*;
 
     localparam real CLOCK_HZ = 10.24e6;
-    // the specification states the input noise on a 10 kOhm scale
+    // input noise scale of the specification
     localparam real NOISE_SCALE_OHM = 10.0e3;
     localparam real TWO_PI = 6.283185307179586;
-    // the op-amp's own loop is integrated explicitly
+    // limit of the explicit op-amp loop
     localparam real GBW_STEP_LIMIT = 2.0;
 
     parameter_set_t settings;
@@ -64,7 +63,7 @@ module korsense_model (
             $fatal(1, "model: %0d steps a clock are too few for GBWs of %g and %g Hz", steps,
                    settings.amp1_gbw_hz, settings.amp2_gbw_hz);
 
-        // white input current noise, held over each step
+        // input noise per step
         noise_sigma_a = settings.noise_v_rthz / NOISE_SCALE_OHM * $sqrt(CLOCK_HZ * steps / 2.0);
         tick_limit = 2 * (settle_clocks + record_points + 2);
 
@@ -72,7 +71,7 @@ module korsense_model (
         if (codes_file == 0)
             $fatal(1, "model: cannot write %s", codes_path);
 
-        // optional: the flash input at every recorded decision, for checking the integration
+        // optional flash input record
         samples_file = 0;
         if ($value$plusargs("quantizer_input=%s", samples_path)) begin
             samples_file = $fopen(samples_path, "w");
@@ -83,7 +82,7 @@ module korsense_model (
         $display("delay_clocks_applied = %0.6f", real'(delay_steps) / steps);
     end
 
-    // CLK and the steps up to its next edge; the loop starts at rest on the first rising edge
+    // CLK and the steps to its next edge; the loop starts at rest on the first rising edge
     logic   clk;
     logic   started;
     int     segment_steps;
@@ -155,7 +154,7 @@ module korsense_model (
         .side_a  (dac_a)
     );
 
-    // record: on each rising edge CODE still holds the clock before
+    // record; on a rising edge CODE still holds the clock before
     longint clock_index;
     real    sampled_v;
 

@@ -1,4 +1,4 @@
-// Harness of the real-number model: reset once the parameters are read, then a tick for every clock edge
+// Harness of the real-number model: reset, then a tick for every clock edge
 
 #include <memory>
 
@@ -8,7 +8,6 @@
 int main(int argc, char** argv) {
     auto context = std::make_unique<VerilatedContext>();
     context->commandArgs(argc, argv);
-    context->quiet(true);
     auto model = std::make_unique<Vkorsense_model>(context.get());
 
     // the initial block reads the parameter file on the first evaluation

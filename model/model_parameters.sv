@@ -61,7 +61,7 @@ package model_parameters;
         return first > last ? "" : text.substr(first, last);
     endfunction
 
-    // sign, digits with an optional point, optional exponent; nothing else
+    // sign, digits, point, exponent
     function automatic bit is_number(string text);
         int position = 0;
         int mantissa_digits = 0;
@@ -113,7 +113,7 @@ package model_parameters;
         return (character >= "a" && character <= "z") || is_digit(character) || character == "_";
     endfunction
 
-    // false for a name that is not in the file's interface
+    // false for an unknown name
     function automatic bit store(ref parameter_set_t set, input string name, input real value);
         case (name)
             "termination_ohm": set.termination_ohm = value;
@@ -154,7 +154,7 @@ package model_parameters;
         return 1'b1;
     endfunction
 
-    // Every name exactly once, as `name = value`; whole-line comments start with #.
+    // every name once as name = value, # comment lines
     function automatic void read_file(input string path, ref parameter_set_t set);
         int file;
         int line_number = 0;

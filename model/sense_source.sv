@@ -1,5 +1,4 @@
-// Sense current at the start, middle and end of each step: DC, a coherent sine with time zero at
-// the first recorded clock, and the input noise current, held over the step
+// Sense current at the start, middle and end of each step: DC, sine and the noise held over the step
 
 `timescale 1ns / 1ps
 
@@ -16,7 +15,8 @@ module sense_source (
 
     localparam real TWO_PI = 6.283185307179586;
 
-    // sine phase in units of a record length over cycles x 2 x steps
+    // Time zero is the first recorded clock. The phase is counted in whole units, one record over
+    // 2 x steps x record_points, so that the sine stays coherent however long the run.
     longint period_half_steps;
     longint turns;
     real    clean_end_a;
