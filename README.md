@@ -85,14 +85,15 @@ R1 = 37.09 kΩ and I_u = 1.8 uA, so +50 uA reads 7.300 and -50 uA reads 0.700.
 | `make layout` | the drawn DAC unit array from its Magic script (build/layout/dac_array.gds); `make layout-png` draws doc/dac_array_layout.png |
 | `make crossed` | each block's shortest bench at the crossings of the supply, temperature, device and passive ranges (signoff/crossed), outside CI |
 | `make loop` | the loop design table (doc/loop_table.rst) |
+| `make model` | the real-number model of the loop in Verilator (build/model/korsense_model), run from Python with korsense.model.run; see doc/model.rst |
 | `make tables` | gm/ID and inverter delay tables of the kit's nfet_01v8 and pfet_01v8 (build/tables) |
 
 CI runs `.ci/run`, which installs the Python packages in requirements.txt and runs `make check`.
 
 ## Sign-off
 
-The project needs the `signoff` tool (`signoff help`) with ngspice, Icarus Verilog, Magic, Netgen,
-KLayout and the SKY130 PDK under `$PDK_ROOT`. `signoff run signoff/korsense.toml` simulates every
+The project needs the `signoff` tool (`signoff help`) with ngspice, Icarus Verilog, Verilator,
+Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. `signoff run signoff/korsense.toml` simulates every
 bench at the corners in signoff/korsense.limits.toml, with the extracted DAC unit array in place of
 its schematic, and holds each figure to its limit. `signoff run signoff/dac_array.toml` checks the
 drawn array itself: DRC, LVS and its own rows. Only a run whose last line is
@@ -106,8 +107,9 @@ signoff/pending, and a run with open rows ends SIGNOFF OPEN.
 | cells/ | one SPICE subcircuit a file: leaves (listed in signoff/korsense.toml) and the levels above them |
 | layout/ | the Magic script that draws the DAC unit array, and its picture script |
 | rtl/ | the OES logic in SystemVerilog |
+| model/ | the real-number model of the modulator in SystemVerilog, around the OES logic |
 | benches/ | ngspice decks and the whole-modulator testbench script |
-| korsense/ | Python: loop design and output-code measurements |
+| korsense/ | Python: loop design, output-code measurements and the model's driver |
 | scripts/ | gm/ID tables, loop design table, plots |
 | tests/ | Python tests, the logic testbench, planted faults (tests/faults) |
 | doc/ | design review, design notes, loop table, datasheet plots |
