@@ -1,7 +1,7 @@
 """Real-number model of the modulator: parameter files and runs of its Verilator build (make model)."""
 import math
+import os
 import re
-import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -194,16 +194,18 @@ def run(parameters, stimulus, folder, seed=1, steps=64, binary=BINARY, parameter
     samples_file.unlink(missing_ok=True)
     if quantizer_input:
         arguments.append(f"+quantizer_input={samples_file}")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(arguments, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    (folder / "model.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        lines = (result.stdout + result.stderr).strip().splitlines()
+    # the child's own resource use, whatever else this process runs at the time
+    log_file = folder / "model.log"
+    with open(log_file, "w") as log:
+        process = subprocess.Popen(arguments, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu_s = usage.ru_utime + usage.ru_stime
+    if process.returncode != 0:
+        lines = log_file.read_text().strip().splitlines()
         reasons = [line[line.index("model:"):] for line in lines if "model:" in line]
         reason = reasons[0] if reasons else lines[-1] if lines else "no message"
-        raise ModelError(f"model exited with {result.returncode}: {reason}")
+        raise ModelError(f"model exited with {process.returncode}: {reason}")
     points = int(stimulus.record_points)
     samples = read_samples(samples_file, points) if quantizer_input else None
     return Run(read_codes(codes_file, points), cpu_s, folder, samples)
