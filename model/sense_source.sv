@@ -21,16 +21,39 @@ module sense_source (
     longint turns;
     real    clean_end_a;
 
+    // Between clocks the sine turns by a fixed rotation each half step, which is far cheaper than
+    // $sin; once a clock it is taken afresh from its phase, so rounding cannot build up.
+    real sine;
+    real cosine;
+    real turn_cosine;
+    real turn_sine;
+    int  half_steps_to_anchor;
+
     gaussian_noise noise ();
 
-    function automatic real clean_current();
-        return dc_a + amplitude_a * $sin(TWO_PI * real'(turns) / real'(period_half_steps));
+    function automatic void anchor();
+        sine   = $sin(TWO_PI * real'(turns) / real'(period_half_steps));
+        cosine = $cos(TWO_PI * real'(turns) / real'(period_half_steps));
+        half_steps_to_anchor = 2 * steps;
     endfunction
 
     function automatic void next_half_step();
+        real previous_sine;
         turns += cycles;
         if (turns >= period_half_steps)
             turns -= period_half_steps;
+        half_steps_to_anchor--;
+        if (half_steps_to_anchor == 0)
+            anchor();
+        else begin
+            previous_sine = sine;
+            sine   = previous_sine * turn_cosine + cosine * turn_sine;
+            cosine = cosine * turn_cosine - previous_sine * turn_sine;
+        end
+    endfunction
+
+    function automatic real clean_current();
+        return dc_a + amplitude_a * sine;
     endfunction
 
     function automatic void start();
@@ -38,6 +61,9 @@ module sense_source (
         turns = -((cycles * 2 * settle_clocks * steps) % period_half_steps);
         if (turns < 0)
             turns += period_half_steps;
+        turn_cosine = $cos(TWO_PI * real'(cycles) / real'(period_half_steps));
+        turn_sine   = $sin(TWO_PI * real'(cycles) / real'(period_half_steps));
+        anchor();
         clean_end_a = clean_current();
         noise.start(noise_seed);
     endfunction
