@@ -114,9 +114,10 @@ gain of 10^6 and 20 fF virtual grounds.
 Cost
 ----
 
-On this machine a record of 65536 clocks after 300 settling clocks takes 0.75 to 1.05 s of CPU at
-64 steps a clock, depending on the load of the other jobs. The build takes about 22 s of CPU
-(make model), and tests/test_model.py about 19 s.
+On this machine a record of 65536 clocks after 300 settling clocks takes 0.8 to 1.3 s of CPU at 64
+steps a clock, depending on the load of other jobs; the noise generator's share is about a seventh.
+At 256 steps a record takes about 4 s. A clean build takes about 20 s of CPU (make model), and
+tests/test_model.py about 19 s.
 
 Notes
 -----
