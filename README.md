@@ -86,15 +86,16 @@ R1 = 37.09 kΩ and I_u = 1.8 uA, so +50 uA reads 7.300 and -50 uA reads 0.700.
 | `make crossed` | each block's shortest bench at the crossings of the supply, temperature, device and passive ranges (signoff/crossed), outside CI |
 | `make loop` | the loop design table (doc/loop_table.rst) |
 | `make logic-flow` | the OES logic through the OpenROAD flow on sky130hd (build/logic_flow), then its routed timing at the slow and fast corners with a 5 % derate, and its routing and antenna violations; about 190 CPU-seconds |
+| `make model` | the real-number model of the loop in Verilator (build/model/korsense_model), run from Python with korsense.model.run; see doc/model.rst |
 | `make tables` | gm/ID and inverter delay tables of the kit's nfet_01v8 and pfet_01v8 (build/tables) |
 
 CI runs `.ci/run`, which installs the Python packages in requirements.txt and runs `make check`.
 
 ## Sign-off
 
-The project needs the `signoff` tool (`signoff help`) with ngspice, Icarus Verilog, Magic, Netgen,
-KLayout, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 PDK under
-`$PDK_ROOT`. `signoff run signoff/korsense.toml` simulates every
+The project needs the `signoff` tool (`signoff help`) with ngspice, Icarus Verilog, Verilator,
+Magic, Netgen, KLayout, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 PDK
+under `$PDK_ROOT`. `signoff run signoff/korsense.toml` simulates every
 bench at the corners in signoff/korsense.limits.toml, with the extracted DAC unit array in place of
 its schematic, and holds each figure to its limit. `signoff run signoff/dac_array.toml` checks the
 drawn array itself: DRC, LVS and its own rows. Only a run whose last line is
@@ -109,8 +110,9 @@ signoff/pending, and a run with open rows ends SIGNOFF OPEN.
 | layout/ | the Magic script that draws the DAC unit array, and its picture script |
 | rtl/ | the OES logic in SystemVerilog |
 | logic/flow/ | the OpenROAD flow configuration of the logic, its constraints and its timing script |
-| benches/ | ngspice decks, the whole-modulator testbench script and the logic flow script |
-| korsense/ | Python: loop design and output-code measurements |
+| model/ | the real-number model of the modulator in SystemVerilog, around the OES logic |
+| benches/ | ngspice decks, the whole-modulator and model testbench scripts and the logic flow script |
+| korsense/ | Python: loop design, output-code measurements, block runs for the model and the model's driver |
 | scripts/ | gm/ID tables, loop design table, plots |
 | tests/ | Python tests, the logic testbench, planted faults (tests/faults) |
 | doc/ | design review, design notes, loop table, datasheet plots |
