@@ -137,7 +137,7 @@ RDRIVEN driven v1n 1k
 
 .control
 set num_threads=1
-tran 1n {stop:.6e} 0 5n
+tran 5n {stop:.6e} 0 5n
 rusage time
 """
     lines += """
