@@ -27,7 +27,9 @@ xladder_load iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 * DAC frozen at dac_code, and DC servos in place of the modulator loop
 .include benches/dac_freeze.inc
 xservo1 v1p v1n vg1p vg1n dc_servo transconductance=1m
-xservo2 v2p v2n v1p v1n dc_servo transconductance=100u
+* The second servo drives int2's own virtual grounds. Driving V1 instead fought the first servo at
+* codes away from mid scale and railed int2, which turned one of opamp1's output stages off.
+xservo2 v2p v2n xintegrator2.vg2p xintegrator2.vg2n dc_servo transconductance=100u
 
 .control
 set num_threads=1
