@@ -1,7 +1,7 @@
 * korsense first integrator
 .subckt integrator1_rc IINP IINN VG1P VG1N V1P V1N VSS
 * loop coefficients, per side; the loop design script owns these values
-.param r1 = 37.09k c1 = 5p rz1 = 11.69k
+.param r1 = 35.85k c1 = 5p rz1 = 11.69k
 
 * res_high_po at w = 1 um is about 325 Ohm/um plus 380 Ohm of heads (tt)
 .param lr1 = {(r1 - 380) / 324.8} lrz1 = {(rz1 - 380) / 324.8}

@@ -88,7 +88,7 @@ def design_parameters():
     the tt corner from the loop design table (scripts/loop_design.py)."""
     parameters = {
         "termination_ohm": 10e3,
-        "r1_ohm": 37.09e3, "c1_f": 5e-12, "rz1_ohm": 11.69e3,
+        "r1_ohm": 35.85e3, "c1_f": 5e-12, "rz1_ohm": 11.69e3,
         "r2_ohm": 51.25e3, "c2_f": 2e-12, "rz2_ohm": 86.3e3,
         "cp1_f": 0.5e-12, "cp2_f": 0.15e-12,
         "amp1_gain": 3000.0, "amp1_gbw_hz": 73.5e6, "amp1_pole_hz": 1e9,

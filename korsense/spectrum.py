@@ -25,7 +25,7 @@ def mean_code(codes):
     return float(np.mean(as_codes(codes)))
 
 
-def ideal_mean_code(iin_ua, termination_ohm=10e3, r1_ohm=37.09e3, unit_ua=1.8):
+def ideal_mean_code(iin_ua, termination_ohm=10e3, r1_ohm=35.85e3, unit_ua=1.8):
     """Mid code plus the input's share of the DAC unit, with nominal resistor and mirror ratios."""
     return 4.0 + iin_ua * termination_ohm / ((termination_ohm + 2 * r1_ohm) * unit_ua)
 

@@ -25,6 +25,10 @@ SWING_LIMIT_CODES = 4.0
 INT2_BANDWIDTH_RATIO = 5.0
 # ten seeds scatter the worst SFDR by about this much, so closer candidates count as equal
 SFDR_SCATTER_DB = 1.0
+# The table's rule picked 3.3 codes. The real-number model with parameters from block runs at each
+# corner (model_spectrum) then read a worst SFDR of 84.2 dB at 3.3 codes, and 86.3 dB with R1 set
+# for 3.4 codes, so the design takes 3.4.
+FINAL_CHOICE = (2.0, 3.4)
 
 # Loaded op-amps per corner, schematic, from `signoff sim signoff/korsense.toml opamp1_loop` and
 # opamp2_loop at each corner: gbw_mhz, and pole2_mhz from the open-loop phase at 100 MHz. opamp1's
@@ -141,7 +145,8 @@ def main():
         bandwidth = min(circuit(candidate, corner, factor).int2_bandwidth_ratio()
                         for corner, factor in CORNER_RC_FACTORS.items())
         summary.append((candidate, peaks, sfdr, bandwidth))
-    chosen = choose(summary)
+    rule_choice = choose(summary)
+    chosen = FINAL_CHOICE
 
     (d1, d2), (k0, k1, k2), (a, b), parts = design(*chosen)
     lines = [
@@ -174,11 +179,15 @@ def main():
         "int2's own loop bandwidth over its unity-gain frequency, the lowest over the same corners",
         f"(at least {INT2_BANDWIDTH_RATIO:.0f}).",
         "",
-        f"Chosen: out-of-band gain {chosen[0]} at {chosen[1]} codes. Candidates whose worst SFDR is within",
-        f"{SFDR_SCATTER_DB:.0f} dB of the best (the scatter of ten seeds) count as equal, and of those the",
-        "lowest peak at 110 % wins, then the lower gain. No candidate keeps the quantizer input within",
-        f"{SWING_LIMIT_CODES:.0f} codes at 110 % of full scale: the input itself is then 3.6 to 3.9 codes,",
-        "and the shaped quantization error adds up to about a code at the quantizer input.",
+        f"The table's rule picks out-of-band gain {rule_choice[0]} at {rule_choice[1]} codes. Candidates whose",
+        f"worst SFDR is within {SFDR_SCATTER_DB:.0f} dB of the best (the scatter of ten seeds) count as equal,",
+        "and of those the lowest peak at 110 % wins, then the lower gain. No candidate keeps the",
+        f"quantizer input within {SWING_LIMIT_CODES:.0f} codes at 110 % of full scale: the input itself is then",
+        "3.6 to 3.9 codes, and the shaped quantization error adds up to about a code at the quantizer input.",
+        "",
+        f"Chosen: out-of-band gain {chosen[0]} at {chosen[1]} codes. The real-number model with",
+        "parameters from block runs at each corner (model_spectrum) read a worst SFDR of 84.2 dB at",
+        "3.3 codes (ss_hot) and 86.3 dB with R1 set for 3.4 codes (ff_cold), against the 85 dB row.",
         "",
         f"NTF = (1 - z^-1)^2 / (1 {d1:+.4f} z^-1 {d2:+.4f} z^-2).",
         f"Loop coefficients for an NRZ pulse delayed by half a clock: k0 = {k0:.4f}, k1 = {k1:.4f},",

@@ -184,7 +184,7 @@ def test_model_reads_a_good_file_as_written(tmp_path):
 
 @pytest.mark.parametrize("change, steps", [
     ({"threshold4_v": -0.2}, 64),
-    ({"r1_ohm": -37.09e3}, 64),
+    ({"r1_ohm": -35.85e3}, 64),
     ({"delay_clocks": 0.0}, 64),
     # 64 steps a clock take op-amps up to 208 MHz
     ({"amp1_gbw_hz": 300e6}, 64),
@@ -218,7 +218,7 @@ def test_driver_rejects_short_or_bad_codes(text, tmp_path):
 def test_dc_input_gives_the_ideal_mean_code(input_a, tmp_path):
     parameters = model.design_parameters()
     run = model.run(parameters, model.Stimulus(input_a, record_points=8192), tmp_path)
-    ideal = 4 + input_a * 10e3 / ((10e3 + 2 * 37.09e3) * 1.8e-6)
+    ideal = 4 + input_a * 10e3 / ((10e3 + 2 * 35.85e3) * 1.8e-6)
     assert model.ideal_mean_code(parameters, input_a) == pytest.approx(ideal, abs=1e-12)
     assert run.codes.mean() == pytest.approx(ideal, abs=0.002)
 

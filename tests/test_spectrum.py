@@ -11,15 +11,15 @@ def sine_codes(amplitude, cycles, points, offset=4.0, phase=0.3):
 
 
 def test_ideal_code_at_full_scale():
-    assert spectrum.ideal_mean_code(50.0) == pytest.approx(7.2998, abs=1e-4)
-    assert spectrum.ideal_mean_code(-50.0) == pytest.approx(0.7002, abs=1e-4)
+    assert spectrum.ideal_mean_code(50.0) == pytest.approx(7.4000, abs=1e-4)
+    assert spectrum.ideal_mean_code(-50.0) == pytest.approx(0.6000, abs=1e-4)
     assert spectrum.ideal_mean_code(0.0) == 4.0
 
 
 def test_code_error_sign_and_scale():
     ideal = spectrum.ideal_mean_code(30.0)
     span = spectrum.full_scale_span()
-    assert span == pytest.approx(6.5996, abs=1e-4)
+    assert span == pytest.approx(6.7999, abs=1e-4)
     assert spectrum.code_error_pct(ideal + 0.1 * span, 30.0) == pytest.approx(10.0)
     assert spectrum.code_error_pct(ideal - 0.1 * span, 30.0) == pytest.approx(-10.0)
     # an input of the wrong sign is far off
