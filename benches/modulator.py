@@ -7,13 +7,14 @@ import re
 import resource
 import subprocess
 import sys
+import zlib
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from korsense import spectrum  # noqa: E402
+from korsense import blocks, model, spectrum  # noqa: E402
 
 PERIOD = 1 / 10.24e6
 # Tolerances looser than ngspice's defaults more than halve the timepoints a clock; the accuracy
@@ -27,6 +28,7 @@ SETTLE = 30
 REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")
 MAX_REVERSAL = 100e-12
 LEVELS = ["integrator1", "integrator2", "flash", "dac", "korsense_top"]
+MODEL_NOISE_SEED = zlib.crc32(b"noise_dc_transfer")
 
 
 class BenchError(RuntimeError):
@@ -206,8 +208,23 @@ def dc_transfer(args):
     print(f"power_mw = {supply_power_mw(waves, env['vdd'], first_edge, stop):.4f}")
     vg1 = 0.5 * (waves["v(xdut.vg1p)"] + waves["v(xdut.vg1n)"])[window]
     print(f"vg1_cm_v = {vg1.mean():.4f}")
-    print_cpu(cpu, stop)
+    print(f"cpu_s_per_clock = {cpu / (stop / PERIOD):.3f}")
     np.savetxt(env["folder"] / "codes.txt", codes, fmt="%d")
+
+    # The model at the same input, with parameters from block runs at this corner. The mean code
+    # does not depend on the flash thresholds, so the ladder taps stand in for the trip search.
+    parameters, notes, block_cpu = blocks.measure(env, env["folder"] / "blocks", trip_search=False)
+    for note in notes:
+        print(note)
+    stimulus = model.Stimulus(input_dc_a=args.iin_ua * 1e-6, record_points=measured, settle_clocks=SETTLE)
+    model_run = model.run(parameters, stimulus, env["folder"] / "model", seed=MODEL_NOISE_SEED)
+    model_mean = spectrum.mean_code(model_run.codes)
+    print(f"model_mean_code = {model_mean:.4f}")
+    print(f"model_error_pct = {100 * (model_mean - mean) / spectrum.full_scale_span():.4f}")
+    print(f"transistor_cpu_s = {cpu:.1f}")
+    print(f"blocks_cpu_s = {sum(block_cpu.values()):.1f}")
+    print(f"model_cpu_s = {model_run.cpu_s:.1f}")
+    print(f"cpu_s = {cpu + sum(block_cpu.values()) + model_run.cpu_s:.1f}")
 
 
 def sine(args):
@@ -290,5 +307,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, spectrum.MeasurementError) as error:
+    except (BenchError, blocks.BlockError, model.ModelError, spectrum.MeasurementError) as error:
         sys.exit(f"bench failed: {error}")
