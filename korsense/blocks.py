@@ -109,9 +109,14 @@ cinn iinn 0 1p
 xterm iinp iinn vcm 0 termination
 
 * DAC at mid code with its clock stopped, and its NMOS sinks
-* No DC servos as in the noise bench: at mid code with no input the circuit is symmetric, and
-* the integrators' differential DC needs no loop.
 .include {ROOT}/benches/dac_freeze.inc
+
+* DC servos as in the noise bench. A DAC unit off its nominal current leaves a differential DC
+* current at VG1 that would rail both integrators without them. Their corner lies far below
+* 1 Hz, and they sense and drive only the integrators' outputs and virtual grounds, so the
+* op-amps' own gains and every AC and noise figure above DC are as without them.
+xservo1 v1p v1n vg1p vg1n dc_servo transconductance=1m
+xservo2 v2p v2n vg2p vg2n dc_servo transconductance=100u
 
 * both integrators, each op-amp behind its own injection sources
 xrc1 iinp iinn vg1p vg1n v1p v1n 0 integrator1_rc
