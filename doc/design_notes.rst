@@ -129,6 +129,18 @@ Degeneration moved VCM and the VOCM references.
   at every corner. opamp1_loop and opamp2_loop still meet their rows at the four corners, and the
   tightest headroom figures moved by under 9 mV.
 
+The noise bench at code 6 railed int2.
+  Its first DC servo holds V1's differential at the small residual of +30 uA against six units,
+  with a loop gain near 1e5, while the second servo, which drove V1 to hold V2, needed V1 near
+  zero. int2 railed (V2 at -0.98 V at tt), the second servo saturated near 100 uA, and one of
+  opamp1's output stages took all of it and the other turned off, so the amplifier's common-mode
+  bias noise reached the differential output. The bench read 233 uV at tt, 24.3 uV at ss_hot
+  (where the starved stage kept 9 uA) and 21.8 mV at a crossed corner. The second servo now drives
+  int2's own virtual grounds, and the code-6 figure reads 24.2 uV at tt, 24.0 uV at ss_hot and
+  21.9 uV at ff_cold_rchigh (signoff sim noise at tt and ss_hot, and the crossed configuration at
+  ff_cold_rchigh). Mid code was not affected. The table below was taken before the fix and before
+  R1 went to 35.85 kOhm.
+
 The largest contributors at ss_hot are below (`signoff sim signoff/korsense.toml noise --corner
 ss_hot`, schematic with the DAC array extracted, an estimate from .noise; per-device shares from
 the same deck with ngspice's noise summary). Each figure is input-referred over 1 Hz to 40 kHz on
@@ -431,6 +443,53 @@ The whole modulator cost far more than the plan's 0.85 s a clock.
   against 5.833 at +30 uA, steady over window starts from 45 to 61 clocks after reset, so it pulls
   the gain down by about 0.5 %, which the model agreement row (0.5 % FS) cannot afford.
 
+Real-number model
+-----------------
+
+The model (doc/model.rst) runs the spectra, and its parameters come from block runs at the same
+corner (korsense/blocks.py). One ngspice run holds the op-amp loop benches' front end with both
+op-amps behind injection sources, and beside it the termination and both RC networks on their own.
+It gives the resistors and capacitors, both loaded op-amps, the virtual-ground capacitances, the
+eight unit currents of the extracted array, the ladder taps and the mid-code noise in about 13 s of
+CPU. The flash's trip-point search (the flash_thresholds deck without mismatch) adds about 30 s.
+
+The model's SFDR missed at the slow corners.
+  With 3.3 codes at 50 uA the worst of thirty records was 87.7 dB at tt, 84.6 dB at ss_cold, 84.2
+  dB at ss_hot and 86.7 dB at ff_cold (attempt 1, signoff sim model_spectrum at the four corners).
+  At ss_hot the same runs with equal units gave 92.5 dB, and with the drawn units but no noise
+  87.4 dB, so the floor is the unshaped unit mismatch of one-element shifting with the thermal
+  noise on top, and the loop's own quantization noise (90 to 95 dB SQNR there) is far below it.
+  Neither the 0.3 % unit sigma of the draws nor the specification's -6 dBFS tone is ours to move,
+  so the signal had to grow against the floor. The input is now scaled to 3.4 codes at 50 uA
+  (R1 35.85 kOhm), which gives about 0.26 dB more signal in codes and lowers the DAC-side noise
+  referred to the input by the ratio of R_T + 2 R1. The model with the other block parameters
+  unchanged read 85.3 dB worst at 3.4 codes and 85.6 dB at 3.5 codes, within the 1.5 dB scatter of
+  ten draws; 3.5 codes also takes the quantizer input to 10.9 codes at 110 % of full scale in the
+  loop table, against 7.8 at 3.4, so 3.4 was built. After the change the bench read 87.4, 88.4,
+  86.4 and 86.3 dB (attempt 2, the same command), and 74.2 dB worst SNDR at ff_cold. The 2 dB
+  gained at the worst corner is more than the signal's 0.26 dB and the lower noise explain, and
+  lies within the scatter of the draws, so the margin of 1.3 dB is thin.
+
+The DC-transfer bench takes the ladder taps instead of the trip search.
+  dc_transfer runs the block deck at each of its twelve inputs and corners, and the search would
+  add about 360 s of CPU to a run. The mean code does not depend on the thresholds, because the
+  loop shapes their error. With the taps or the searched trip points the model read the same mean
+  codes at -40 and +30 uA and one code of 200 apart at +5 uA (tt parameters of attempt 2; the taps
+  sit up to 14 mV from the trip points at the top comparator).
+
+ngspice's own band integral of the noise read 2.5 % high.
+  At 40 points a decade the integral of .noise over 1 Hz to 40 kHz converges only to within about
+  2.5 %; a dense grid gives 19.54 uV at tt where the noise bench prints 20.02. The block runs
+  integrate a 10-point-a-decade spectrum themselves, piecewise as power laws, which holds within
+  0.1 % of the dense grid. The noise bench's row figure is ngspice's and errs on the high side.
+
+The model's noise is the mid-code density.
+  The block deck takes the input noise at mid code and spreads it white over the band. At the code
+  of +30 uA the noise bench reads about 23 % more (24.0 against 19.6 uV at ss_hot), because the
+  DAC reference's noise cancels only at mid code. A -6 dBFS tone spends most of its time within
+  1.7 codes of mid scale, so the mid-code figure is the model's choice, and it reads somewhat low
+  for the tone's peaks.
+
 Crossed corners
 ---------------
 
@@ -454,14 +513,14 @@ flash_thresholds, 2 samples     25.1 mV                             holds
 dac_mismatch, 2 samples         unit current 1.77 to 1.82 uA        holds
 input_range                     0.247 V to 0.872 V                  holds
 noise, mid code                 24.2 uV                             holds
-noise, code of +30 uA           21.8 mV at ff_cold_rchigh           fails, not understood yet
+noise, code of +30 uA           21.9 uV at ff_cold_rchigh           holds after the bench's fix
 ==============================  ==================================  ==============================
 
-None of the three misses is mended yet, so each stands in signoff/pending as a crossed item.
+The noise miss was the bench's (see Noise) and holds since the bench's fix, at 21.9 uV. The two
+opamp1 misses are not mended yet, so each stands in signoff/pending as a crossed item.
 opamp1's CMFB runs out of range with fast devices at 105 C on the low supply: the output common
 mode drops to 0.28 V against 0.56 V. The noise miss at ff_cold_rchigh appears only with the DAC
-frozen at code 6, and 24 uV at mid code at the same corner suggests the bench's frozen operating
-point rather than the circuit, but that has not been shown. A first try with mismatch samples on
+frozen at code 6, and was traced to the bench's two DC servos working against each other. A first try with mismatch samples on
 every bench railed the op-amp loop and noise benches, because a broken loop leaves no DC path round
 the integrators, so only the flash and DAC benches take samples there.
 
