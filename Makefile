@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/dac_array.gds
 MODEL_SOURCES := model/model_parameters.sv $(RTL) model/gaussian_noise.sv model/sense_source.sv \
-	model/active_rc_integrator.sv model/analog_loop.sv model/flash_adc.sv model/current_dac.sv \
+	model/loop_filter.sv model/analog_loop.sv model/flash_adc.sv model/current_dac.sv \
 	model/korsense_model.sv
 MODEL := build/model/korsense_model
 
@@ -23,14 +23,15 @@ build/rtl/korsense_logic.vvp: $(RTL)
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
 # Real-number model of the modulator around the chip's OES logic. The model is small, so it is
-# compiled as one file without precompiled headers, and Verilator's run-time library, which is off
-# the hot path, without optimisation; both save build time.
+# compiled as one file without precompiled headers to save build time. Verilator's run-time library
+# runs on every evaluation and every recorded code, so it gets -O1, which costs 3 s of build and
+# saves a twentieth of a run.
 model: $(MODEL)
 
 $(MODEL): $(MODEL_SOURCES) model/korsense_model_main.cpp
 	@mkdir -p $(@D)
 	verilator --cc --exe --build -j 2 -Wall -O3 --top-module korsense_model -Mdir build/model/obj \
-		-o ../korsense_model -MAKEFLAGS "VM_PARALLEL_BUILDS=0 OPT_FAST=-O2 OPT_GLOBAL=-O0" \
+		-o ../korsense_model -MAKEFLAGS "VM_PARALLEL_BUILDS=0 OPT_FAST=-O2 OPT_GLOBAL=-O1" \
 		$(MODEL_SOURCES) model/korsense_model_main.cpp >build/model/build.log 2>&1 \
 		|| { tail -30 build/model/build.log; exit 1; }
 

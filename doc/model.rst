@@ -17,8 +17,8 @@ module                  file                               role
 korsense_model          model/korsense_model.sv            top: reads the parameter file and plusargs,
                                                            makes CLK, holds the flash, the chip's logic,
                                                            the DAC and the record
-analog_loop             model/analog_loop.sv               integrates both integrators up to each CLK edge
-active_rc_integrator    model/active_rc_integrator.sv      one integrator per side: node equations, step
+analog_loop             model/analog_loop.sv               integrates the loop filter up to each CLK edge
+loop_filter             model/loop_filter.sv               both integrators per side: node equations, step
 sense_source            model/sense_source.sv              DC, sine and noise current for each step
 gaussian_noise          model/gaussian_noise.sv            seeded Gaussian samples
 flash_adc               model/flash_adc.sv                 eight comparators, deciding on the rising edge
@@ -54,7 +54,10 @@ Integration
 
 Each integrator has four nodes: VG, the voltage across C, the op-amp's first-stage output and the
 output's lag behind that stage across the second pole. A step is the fourth-order exponential
-Runge-Kutta scheme of Cox and Matthews, in which each node's own decay is taken exactly. The
+Runge-Kutta scheme of Cox and Matthews, in which each node's own decay is taken exactly, so the
+node equations are written without it. The second integrator takes the first one's output at the
+same four points of the step, and every node holds both integrators side by side, which lets the
+compiler step the two with paired (SIMD) arithmetic. The
 second pole (up to several GHz) and VG with a small cp decay far within a step, and explicit RK4
 at 64 steps a clock is unstable for them. Carrying the output as its lag keeps the second pole's
 node driven by the slow first stage, which made the scheme a hundred times more accurate at a

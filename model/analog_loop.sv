@@ -1,4 +1,4 @@
-// Analog part of the loop per side: sense current and noise into both integrators. Each tick marks
+// Analog part of the loop per side: sense current and noise into the loop filter. Each tick marks
 // a clock edge, and the loop integrates up to it in whole steps with the DAC current as it stood.
 
 `timescale 1ns / 1ps
@@ -33,49 +33,38 @@ module analog_loop (
     );
 
     // Per side the termination and its current are a source of I R_T / 2 behind R_T / 2.
-    active_rc_integrator integrator1 (
-        .r_ohm       (settings.termination_ohm / 2.0 + settings.r1_ohm),
-        .rz_ohm      (settings.rz1_ohm),
-        .c_f         (settings.c1_f),
-        .cp_f        (settings.cp1_f),
-        .amp_gain    (settings.amp1_gain),
-        .amp_gbw_hz  (settings.amp1_gbw_hz),
-        .amp_pole_hz (settings.amp1_pole_hz)
+    loop_filter filter (
+        .r_ohm       ('{settings.termination_ohm / 2.0 + settings.r1_ohm, settings.r2_ohm}),
+        .rz_ohm      ('{settings.rz1_ohm, settings.rz2_ohm}),
+        .c_f         ('{settings.c1_f, settings.c2_f}),
+        .cp_f        ('{settings.cp1_f, settings.cp2_f}),
+        .amp_gain    ('{settings.amp1_gain, settings.amp2_gain}),
+        .amp_gbw_hz  ('{settings.amp1_gbw_hz, settings.amp2_gbw_hz}),
+        .amp_pole_hz ('{settings.amp1_pole_hz, settings.amp2_pole_hz})
     );
 
-    active_rc_integrator integrator2 (
-        .r_ohm       (settings.r2_ohm),
-        .rz_ohm      (settings.rz2_ohm),
-        .c_f         (settings.c2_f),
-        .cp_f        (settings.cp2_f),
-        .amp_gain    (settings.amp2_gain),
-        .amp_gbw_hz  (settings.amp2_gbw_hz),
-        .amp_pole_hz (settings.amp2_pole_hz)
-    );
+    // steps up to the next edge, with the DAC current as it stood
+    function automatic void integrate(int count);
+        real sense_start_a, sense_middle_a, sense_end_a;
+        real sense_v [4];
+        for (int step = 0; step < count; step++) begin
+            source.next_step(sense_start_a, sense_middle_a, sense_end_a);
+            sense_v = '{sense_start_a, sense_middle_a, sense_middle_a, sense_end_a};
+            foreach (sense_v[k])
+                sense_v[k] *= settings.termination_ohm / 2.0;
+            filter.advance(sense_v, -dac_a);
+        end
+        filter.check();
+    endfunction
 
-    always @(posedge tick or negedge rst_n) begin
+    always @(edge tick or negedge rst_n) begin
         if (!rst_n) begin
             source.start();
-            integrator1.prepare(step_s);
-            integrator2.prepare(step_s);
+            filter.prepare(step_s);
             v2 <= 0.0;
         end else begin
-            real sense_start_a, sense_middle_a, sense_end_a;
-            real sense_v [4];
-            real v1_stages [4];
-            // unused: nothing follows integrator2
-            /* verilator lint_off UNUSEDSIGNAL */
-            real v2_stages [4];
-            /* verilator lint_on UNUSEDSIGNAL */
-            for (int step = 0; step < segment_steps; step++) begin
-                source.next_step(sense_start_a, sense_middle_a, sense_end_a);
-                sense_v = '{sense_start_a, sense_middle_a, sense_middle_a, sense_end_a};
-                foreach (sense_v[k])
-                    sense_v[k] *= settings.termination_ohm / 2.0;
-                integrator1.advance(sense_v, -dac_a, v1_stages);
-                integrator2.advance(v1_stages, 0.0, v2_stages);
-            end
-            v2 <= integrator2.output_v();
+            integrate(segment_steps);
+            v2 <= filter.output_v();
         end
     end
 

@@ -90,7 +90,7 @@ module korsense_model (
 
     assign segment_steps = !started ? 0 : clk ? delay_steps : steps - delay_steps;
 
-    always_ff @(posedge tick or negedge rst_n) begin
+    always_ff @(edge tick or negedge rst_n) begin
         if (!rst_n) begin
             clk        <= 1'b0;
             started    <= 1'b0;

@@ -1,4 +1,4 @@
-// Harness of the real-number model: reset, then a tick for every clock edge
+// Harness of the real-number model: reset, then a toggle of tick for every clock edge
 
 #include <memory>
 
@@ -20,9 +20,7 @@ int main(int argc, char** argv) {
     model->eval();
 
     while (!context->gotFinish()) {
-        model->tick = 1;
-        model->eval();
-        model->tick = 0;
+        model->tick = !model->tick;
         model->eval();
     }
     model->final();
