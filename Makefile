@@ -25,13 +25,15 @@ build/rtl/korsense_logic.vvp: $(RTL)
 # Real-number model of the modulator around the chip's OES logic. The model is small, so it is
 # compiled as one file without precompiled headers to save build time. Verilator's run-time library
 # runs on every evaluation and every recorded code, so it gets -O1, which costs 3 s of build and
-# saves a twentieth of a run.
+# saves a twentieth of a run. GCC's partial redundancy elimination (-ftree-pre) keeps the loop
+# filter's nodes in registers across steps, after which the vectorizer no longer pairs the two
+# integrators and a run takes 1.4 times as long, so it is turned off. Neither flag changes a result.
 model: $(MODEL)
 
 $(MODEL): $(MODEL_SOURCES) model/korsense_model_main.cpp
 	@mkdir -p $(@D)
 	verilator --cc --exe --build -j 2 -Wall -O3 --top-module korsense_model -Mdir build/model/obj \
-		-o ../korsense_model -MAKEFLAGS "VM_PARALLEL_BUILDS=0 OPT_FAST=-O2 OPT_GLOBAL=-O1" \
+		-o ../korsense_model -MAKEFLAGS "VM_PARALLEL_BUILDS=0 OPT_FAST=-O2 OPT_GLOBAL=-O1" -CFLAGS -fno-tree-pre \
 		$(MODEL_SOURCES) model/korsense_model_main.cpp >build/model/build.log 2>&1 \
 		|| { tail -30 build/model/build.log; exit 1; }
 

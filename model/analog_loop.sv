@@ -47,8 +47,9 @@ module analog_loop (
     function automatic void integrate(int count);
         real sense_start_a, sense_middle_a, sense_end_a;
         real sense_v [4];
+        source.draw_noise(count);
         for (int step = 0; step < count; step++) begin
-            source.next_step(sense_start_a, sense_middle_a, sense_end_a);
+            source.next_step(12'(step), sense_start_a, sense_middle_a, sense_end_a);
             sense_v = '{sense_start_a, sense_middle_a, sense_middle_a, sense_end_a};
             foreach (sense_v[k])
                 sense_v[k] *= settings.termination_ohm / 2.0;

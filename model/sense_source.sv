@@ -68,15 +68,24 @@ module sense_source (
         noise.start(noise_seed);
     endfunction
 
-    function automatic void next_step(output real start_a, output real middle_a, output real end_a);
-        real noise_a;
-        noise_a = noise_sigma_a > 0.0 ? noise_sigma_a * noise.sample() : 0.0;
-        start_a = clean_end_a + noise_a;
+    // Noise for the steps up to the next edge is drawn ahead, which keeps the library calls of the
+    // generator out of the integration loop.
+    localparam int MAX_STEPS = 4096;
+    real noise_a [MAX_STEPS];
+
+    function automatic void draw_noise(int count);
+        for (int step = 0; step < count; step++)
+            noise_a[step] = noise_sigma_a > 0.0 ? noise_sigma_a * noise.sample() : 0.0;
+    endfunction
+
+    function automatic void next_step(input logic [11:0] step, output real start_a, output real middle_a,
+                                      output real end_a);
+        start_a = clean_end_a + noise_a[step];
         next_half_step();
-        middle_a = clean_current() + noise_a;
+        middle_a = clean_current() + noise_a[step];
         next_half_step();
         clean_end_a = clean_current();
-        end_a = clean_end_a + noise_a;
+        end_a = clean_end_a + noise_a[step];
     endfunction
 
 endmodule
