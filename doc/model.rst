@@ -55,15 +55,16 @@ Integration
 Each integrator has four nodes: VG, the voltage across C, the op-amp's first-stage output and the
 output's lag behind that stage across the second pole. A step is the fourth-order exponential
 Runge-Kutta scheme of Cox and Matthews, in which each node's own decay is taken exactly, so the
-node equations are written without it. The second integrator takes the first one's output at the
-same four points of the step, and every node holds both integrators side by side, which lets the
-compiler step the two with paired (SIMD) arithmetic. The
-second pole (up to several GHz) and VG with a small cp decay far within a step, and explicit RK4
-at 64 steps a clock is unstable for them. Carrying the output as its lag keeps the second pole's
-node driven by the slow first stage, which made the scheme a hundred times more accurate at a
-2 GHz pole than with the output itself as the node. The op-amp's own loop is left explicit, so
-the model refuses to run when 2 pi GBW times the step exceeds 2 (208 MHz at 64 steps a clock),
-and a node beyond 1 kV stops the run.
+node equations are written without it. The second pole (up to several GHz) and VG with a small cp
+decay far within a step, and explicit RK4 at 64 steps a clock is unstable for them. Carrying the
+output as its lag keeps the second pole's node driven by the slow first stage, which made the
+scheme a hundred times more accurate at a 2 GHz pole than with the output itself as the node. The
+op-amp's own loop is left explicit, so the model refuses to run when 2 pi GBW times the step
+exceeds 2 (208 MHz at 64 steps a clock), and a node beyond 1 kV at a CLK edge stops the run.
+
+The second integrator takes the first one's output at the same four points of the step. Every node
+holds both integrators side by side (node[VG][0] is the first integrator's VG), so the two go
+through the same arithmetic, which the compiler turns into paired (SIMD) operations.
 
 The error of the flash input against loop.Circuit's exact discretization, along the model's own
 codes, stays below 0.005 codes at 64 steps and 0.001 codes at 256 over the corners the tests
@@ -81,7 +82,8 @@ The input noise is a current of density noise_v_rthz / 10 kOhm added to the sens
 over each step at a Gaussian sample of sigma = density sqrt(f_step / 2). A SplitMix64 sequence
 seeded from the command line feeds a Box-Muller transform. korsense.model.noise_samples gives the
 same samples in Python, which lets a test hand one noise realization to both the model and
-korsense/loop.py.
+korsense/loop.py. The samples for the steps up to the next CLK edge are drawn before those steps
+are integrated, so that the generator's library calls stay out of the integration loop.
 
 Running it
 ----------
@@ -117,10 +119,11 @@ gain of 10^6 and 20 fF virtual grounds.
 Cost
 ----
 
-On this machine a record of 65536 clocks after 300 settling clocks takes 0.8 to 1.3 s of CPU at 64
-steps a clock, depending on the load of other jobs; the noise generator's share is about a seventh.
-At 256 steps a record takes about 4 s. A clean build takes about 20 s of CPU (make model), and
-tests/test_model.py about 19 s.
+On this machine a record of 65536 clocks after 512 settling clocks takes 0.40 to 0.56 s of CPU at
+64 steps a clock, depending on the load of other jobs (0.87 to 1.2 s before the loop filter was
+vectorized). The noise generator's share is about a third, and without noise a record takes 0.29 s.
+At 256 steps a record takes 1.5 to 1.7 s. A clean build takes about 19 s of CPU (make model), and
+tests/test_model.py about 10 s.
 
 Notes
 -----
@@ -129,6 +132,15 @@ Verilator 5.046 stopped with an internal error (V3Number, data type STRING) on u
 string-keyed array in its reloop pass. The parameter file is therefore read into a struct through a
 case statement on the name.
 
+Most of a run is the loop filter's step, and its speed rests on GCC pairing the two integrators'
+arithmetic into SIMD operations (mulpd and addpd in the disassembly of nba_sequent). The pairing
+needs the nodes to go through memory on every step. A library call inside the loop or GCC's
+partial redundancy elimination keeps them in registers, and the pairing is then lost, which costs
+a factor of 1.4. The noise is therefore drawn ahead and the model is built with -fno-tree-pre. The
+node equations leave out each node's own decay instead of subtracting it again, which changes the
+flash input by up to 2e-12 V against the first version and changed no code in the records compared.
+
 A first version advanced one step on every toggle of a step clock from the harness. Each
 evaluation of the Verilated model costs about 60 ns on its own, and with two evaluations a step a
-record took 2.5 s. The loop now integrates whole stretches between CLK edges on one tick.
+record took 2.5 s. The loop now integrates whole stretches between CLK edges on one tick, and the
+harness toggles tick once for every edge.
