@@ -12,7 +12,7 @@ MODEL_SOURCES := model/model_parameters.sv $(RTL) model/gaussian_noise.sv model/
 	model/korsense_model.sv
 MODEL := build/model/korsense_model
 
-.PHONY: all rtl layout layout-png logic-bench logic-flow model test sim crossed tables loop signoff check clean
+.PHONY: all rtl layout layout-png logic-bench logic-flow model test sim plots crossed tables loop signoff check clean
 
 all: rtl layout model
 
@@ -82,6 +82,13 @@ sim: rtl layout
 	$(PYTHON) scripts/plot_sine.py $(SIM_OUT)/spec/sine/tt/codes.txt $(SIM_PLOT) "$(SIM_TITLE)"
 	@echo "sim: plot in $(SIM_PLOT)"
 
+# Datasheet plots from the bench folders of a sign-off run: the model's worst spectrum, the DC
+# transfer of transistors and model, the input noise density and the start-up.
+PLOT_RUN ?= build/signoff/korsense
+PLOT_LABEL ?= signoff run
+plots:
+	$(PYTHON) scripts/plot_datasheet.py $(PLOT_RUN) doc "$(PLOT_LABEL)"
+
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI. The
 # crossing corners live in their own configuration, which `make check` does not run. Only the
 # threshold and unit-current benches take mismatch samples: the loop and noise benches have no DC
@@ -102,9 +109,14 @@ tables:
 loop:
 	$(PYTHON) scripts/loop_design.py
 
+# Sign-off runs at most four jobs at a time. With eight on this machine each ngspice run took about
+# a fifth more CPU (dc_transfer at tt: 343 s against 279 s with four), and a two-core CI machine
+# runs two.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+
 signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config || status=1; \
+		$(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; exit $$status
 
 check: rtl layout model test

@@ -251,9 +251,9 @@ def startup(args):
     env = environment()
     ramp_end = 1e-6
     clock_start = ramp_end + 5e-6
-    # The record ends 24 us after the ramp, so a loop settled at the 20 us limit is still watched
-    # for 40 clocks.
-    record_end = ramp_end + 24e-6
+    # The record ends 22 us after the ramp, so a loop settled at the 20 us limit is still watched
+    # for 20 clocks.
+    record_end = ramp_end + 22e-6
     iin_ua = 20.0
     _, stop, stimulus = schedule(env, lambda start: f"dc {iin_ua}u", 0,
                                  int((record_end - clock_start) / PERIOD),

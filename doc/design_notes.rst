@@ -470,6 +470,16 @@ The model's SFDR missed at the slow corners.
   gained at the worst corner is more than the signal's 0.26 dB and the lower noise explain, and
   lies within the scatter of the draws, so the margin of 1.3 dB is thin.
 
+The planted DAC fault crashed the block deck.
+  With unit 3 drawn 2 % wide the front-end deck's operating point railed both integrators, since
+  a differential DC current at VG1 has no path round an integrator, and opamp1's phase at 100 MHz
+  fitted no two-pole amplifier, so model_spectrum failed instead of printing a figure (signoff sim
+  model_spectrum at tt and ss_hot on a patched copy). The deck now has DC servos round both
+  integrators, as the noise bench does. Every parameter stayed the same at tt except opamp1's DC
+  gain, which now includes R2's load into int2's held virtual ground (15,000 against 22,000). With
+  the fault the bench reads unit 3 at 1.843 uA against 1.808 uA and a worst SFDR of 83.4 dB at tt
+  and 82.0 dB at ss_hot, against 87.9 dB at tt without it.
+
 The DC-transfer bench takes the ladder taps instead of the trip search.
   dc_transfer runs the block deck at each of its twelve inputs and corners, and the search would
   add about 360 s of CPU to a run. The mean code does not depend on the thresholds, because the
@@ -488,7 +498,8 @@ The model's noise is the mid-code density.
   of +30 uA the noise bench reads about 23 % more (24.0 against 19.6 uV at ss_hot), because the
   DAC reference's noise cancels only at mid code. A -6 dBFS tone spends most of its time within
   1.7 codes of mid scale, so the mid-code figure is the model's choice, and it reads somewhat low
-  for the tone's peaks.
+  for the tone's peaks. With the noise raised by 23 % the model read 85.2 dB worst at ff_cold and
+  86.2 dB at ss_hot (attempt 2's parameters, the same draws).
 
 Crossed corners
 ---------------

@@ -57,7 +57,7 @@ the plan as written, and the design carries the fix.
        NTF (out-of-band gain 1.5) gave a worst SFDR of 83.8 to 85.5 dB there, so the NTF was chosen
        again (next table). Out-of-band gain 2.0 at 3.3 codes gives 86.2 dB with loaded op-amps and
        19.6 uV of input noise.
-     - model_sfdr, not built yet (signoff/pending); doc/loop_table.rst
+     - model_sfdr (model_spectrum); doc/loop_table.rst
    * - Start-up could pass a stuck loop: an unreset pointer leaves SEL unknown, a railed loop averages
        to a good common mode, and a late clock leaves the DAC latches in a power-up state.
      - bench gap
@@ -162,3 +162,57 @@ the revised plan worked by arithmetic and by the ideal-circuit loop with single-
      - A swing limit of +-4 codes at the quantizer input, with the real op-amps, is part of the
        criterion.
      - doc/loop_table.rst
+
+Review of the model and the logic flow
+--------------------------------------
+
+The real-number model, its block runs, the rescaled input and the logic's flow were reviewed from
+runs of the benches at the four corners (signoff sim), from model runs with changed parameters, and
+from a copy of the project with the planted DAC fault applied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With 3.3 codes at 50 uA the model's worst SFDR over ten draws was 84.6 dB at ss_cold and
+       84.2 dB at ss_hot. Without noise it was 87.4 dB at ss_hot and with equal units 92.5 dB, so the
+       unit mismatch of one-element shifting sets the floor.
+     - blocks model_sfdr
+     - The input is scaled to 3.4 codes (R1 35.85 kOhm), which gave 86.3 dB worst over the four
+       corners. The 1.3 dB of margin is within the scatter of the draws.
+     - model_sfdr at every corner (model_spectrum); the loop table's swing at 110 %
+   * - The block deck had no DC path round the integrators. With one DAC unit 2 % wide the
+       operating point railed opamp1 and the deck failed, so the planted fault crashed the model
+       bench instead of moving its figure.
+     - fault not caught
+     - DC servos as in the noise bench hold both integrators; their corner lies far below 1 Hz.
+     - the fault dac_unit3_two_percent_wide, caught by model_sfdr
+   * - The noise bench at the code of +30 uA railed int2, because its two DC servos pulled V1 two
+       ways; it read 233 uV at tt and 21.8 mV at a crossed corner, and 24.3 uV at ss_hot only by
+       chance.
+     - false figure of input_noise
+     - The second servo drives int2's own virtual grounds.
+     - input_noise; make crossed
+   * - The model takes the mid-code noise, 23 % below the code of +30 uA at ss_hot, so it reads
+       optimistic for the tone's peaks.
+     - eats model_sfdr margin
+     - None in the circuit. With the +30 uA level the model still read 85.2 dB worst at ff_cold
+       and 86.2 dB at ss_hot (same draws and parameters).
+     - stated in doc/design_notes.rst and the datasheet
+   * - The block runs at every input of dc_transfer would add about 360 s of CPU with the
+       trip-point search.
+     - CI budget
+     - dc_transfer's model takes the ladder taps from the same deck, because the mean code does
+       not depend on the thresholds (same means within one code of 200 with either).
+     - model_agreement
+   * - RST_N's release reaches the pointer and CODE registers without a synchroniser, so a release
+       near an edge can break recovery timing for one clock.
+     - one late pointer step or one wrong code after reset
+     - None: any start unit serves the DEM, and the release is bounded to 10 ns in the flow's
+       constraints. The datasheet says so.
+     - logic_flow; the reset test in logic_bench
+

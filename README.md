@@ -81,6 +81,7 @@ R1 = 37.09 kΩ and I_u = 1.8 uA, so +50 uA reads 7.300 and -50 uA reads 0.700.
 | Command | What it does |
 |---|---|
 | `make sim` | the whole modulator on transistors at tt: mean codes at three DC inputs, the gain error of a -6 dBFS sine, and doc/sine_tt.png; a progress line every minute |
+| `make plots` | the datasheet's plots (doc/*.png) from the bench folders of a sign-off run (PLOT_RUN, default build/signoff/korsense) |
 | `make check` | the Python tests, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make layout` | the drawn DAC unit array from its Magic script (build/layout/dac_array.gds); `make layout-png` draws doc/dac_array_layout.png |
 | `make crossed` | each block's shortest bench at the crossings of the supply, temperature, device and passive ranges (signoff/crossed), outside CI |
