@@ -35,18 +35,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def environment():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except KeyError as missing:
-        raise BenchError(f"run through signoff: {missing} is not set") from None
-
-
 def deck(env, title, stimulus, stop, save, options=OPTIONS):
     """The modulator with its bench: supply, bias current, sense current, clock and reset."""
     levels = "\n".join(f".include {ROOT}/cells/{name}.spice" for name in LEVELS)
@@ -194,7 +182,7 @@ def print_cpu(cpu, stop):
 
 
 def dc_transfer(args):
-    env = environment()
+    env = blocks.environment()
     measured = 200
     first_edge, stop, stimulus = schedule(env, lambda start: f"dc {args.iin_ua}u", SETTLE, measured)
     save = "v(code0) v(code1) v(code2) v(code3) i(vsupply) v(xdut.vg1p) v(xdut.vg1n)"
@@ -228,7 +216,7 @@ def dc_transfer(args):
 
 
 def sine(args):
-    env = environment()
+    env = blocks.environment()
     points, cycles = 512, 2
     frequency = cycles / (points * PERIOD)
     amplitude_ua = 25.0
@@ -248,7 +236,7 @@ def sine(args):
 
 
 def startup(args):
-    env = environment()
+    env = blocks.environment()
     ramp_end = 1e-6
     clock_start = ramp_end + 5e-6
     # The record ends 22 us after the ramp, so a loop settled at the 20 us limit is still watched

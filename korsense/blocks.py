@@ -268,8 +268,8 @@ def printed(output, names):
     return found
 
 
-def read_vectors(path, names):
-    """Complex vectors that wrdata wrote with one frequency column and vector names."""
+def read_table(path):
+    """The header and the numbers of a file that wrdata wrote with vector names."""
     if not path.exists():
         raise BlockError(f"no data file {path}")
     with path.open() as handle:
@@ -278,6 +278,12 @@ def read_vectors(path, names):
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise BlockError(f"garbled data in {path}: {error}") from None
+    return header, data
+
+
+def read_vectors(path, names):
+    """Complex vectors that wrdata wrote with one frequency column and vector names."""
+    header, data = read_table(path)
     expected = [header[0]] + [name for name in names for _ in range(2)]
     if header != expected:
         raise BlockError(f"{path} holds {header}, expected {expected}")
@@ -289,14 +295,7 @@ def read_vectors(path, names):
 
 
 def read_spectrum(path, name):
-    if not path.exists():
-        raise BlockError(f"no data file {path}")
-    with path.open() as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise BlockError(f"garbled data in {path}: {error}") from None
+    header, data = read_table(path)
     if header != ["frequency", name] or data.shape[1] != 2 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
         raise BlockError(f"{path} does not hold a finite {name} spectrum")
     return data[:, 0], data[:, 1]
