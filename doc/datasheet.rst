@@ -2,14 +2,32 @@ korsense-adc datasheet
 ======================
 
 korsense-adc is a second-order continuous-time delta-sigma modulator that turns a sense-FET replica
-current of up to ±50 uA into a nine-level code at 10.24 MHz. The 40 kHz band is oversampled 128
-times. The feedback DAC has eight current units with one-element-shifting element selection.
+current of up to ±50 uA into a nine-level code at 10.24 MHz, for the control loop and the coulomb
+counter of a power-management chip on SKY130. The 40 kHz band is oversampled 128 times. The
+feedback DAC has eight current units, and its start unit moves on by exactly one every clock
+(one-element shifting), so unit mismatch lands near multiples of fs/8 instead of folding harmonics
+into the band.
 
-Every figure names the run that made it and whether it comes from the transistor schematic, an
-extracted layout or the model. The DAC unit array is drawn, and its extracted netlist stands in every
-whole-modulator, DAC and noise bench; the other blocks are schematics with estimated wire loads. The
-real-number model is not built yet. Every figure below comes from the clean-clone run of ``.ci/run``
-on commit 21d3331 (``signoff run``).
+Every figure names the run that made it and its view. "Schematic" is the hand-written transistor
+netlist with estimated wire loads, "extracted" is the drawn DAC unit array extracted by Magic (every
+bench of the models configuration simulates it in place of its schematic), and "model" is the
+real-number SystemVerilog model with parameters from block runs at the same corner. Unless a row
+says otherwise, the figures come from the clean-clone run of ``.ci/run`` on commit 4af3558
+(``signoff run`` of signoff/korsense.toml and signoff/dac_array.toml).
+
+Ports
+-----
+
+==========  =========  =====================================================================
+Port        Direction  Description
+==========  =========  =====================================================================
+VDD, VSS    supply     1.62 V to 1.98 V, one domain for analog and logic
+IINP, IINN  input      sense current, ±50 uA differential, terminated inside the IP by 10 kΩ
+IBIAS       input      10 uA reference current sunk by the IP
+CLK         input      10.24 MHz, 50 % duty
+RST_N       input      asynchronous active-low reset of the logic
+CODE[3:0]   output     number of comparators that tripped, 0 to 8, registered on CLK falling
+==========  =========  =====================================================================
 
 Operating conditions
 --------------------
@@ -17,11 +35,11 @@ Operating conditions
 ==================  ==============================  ============================================
 Parameter           Value                           Note
 ==================  ==============================  ============================================
-Supply              1.62 V to 1.98 V                one domain for analog and logic
+Supply              1.62 V to 1.98 V
 Temperature         -40 C to 105 C
 Clock               10.24 MHz, 50 % duty            from the bench
 Bias current        10 uA into IBIAS
-Input               ±50 uA differential             into the internal 10 kΩ termination
+Input               ±50 uA differential             pins stay between 0.29 V and 0.87 V at full scale
 ==================  ==============================  ============================================
 
 Transfer
@@ -29,44 +47,82 @@ Transfer
 
 The mean code for a DC input current I is
 
-   code = 4 + I R_T / ((R_T + 2 R1) I_u),  with R_T = 10 kΩ, R1 = 37.09 kΩ, I_u = 1.8 uA,
+   code = 4 + I R_T / ((R_T + 2 R1) I_u),  with R_T = 10 kΩ, R1 = 35.85 kΩ, I_u = 1.8 uA,
 
-so one code is 15.2 uA of input, +50 uA reads 7.300 and -50 uA reads 0.700. The gain rests on the
+so one code is 14.7 uA of input, +50 uA reads 7.400 and -50 uA reads 0.600. The gain rests on the
 ratio of the termination to R1, both res_high_po of the same width, and on the DAC mirror ratio from
-the 10 uA bias current.
+the 10 uA bias current. Offsets are not trimmed.
+
+.. image:: dc_transfer.png
+
+The plot shows the 200-clock mean codes of the transistors (extracted DAC array) and of the model
+at the three inputs and four corners of the dc_transfer bench.
 
 Electrical characteristics
 --------------------------
 
-==================================  ============  ================  ===============  ===========================
-Parameter                           Limit         Result            Worst at         View
-==================================  ============  ================  ===============  ===========================
-Mean-code error, -40 to +30 uA      2 % FS        0.45 % FS         ff_cold, -40 uA  schematic, extracted array
-Gain error, -6 dBFS at 40 kHz       2 %           0.77 %            tt               schematic, extracted array
-Power at tt                         3 mW          1.54 mW           tt               schematic, extracted array
-Start-up from supply ramp           20 us         13.1 us           ss_hot           schematic, extracted array
-opamp1 loaded GBW                   40 MHz        56.1 MHz          ss_hot           schematic
-First integrator phase margin       60 deg        64.4 deg          ff_cold          schematic
-Second integrator phase margin      60 deg        68.8 deg          ss_cold          schematic
-CMFB phase margins                  45 deg        63.9 deg          ff_cold          schematic
-Ladder servo phase margin           60 deg        79.4 deg          ss_cold          schematic
-DAC unit sigma, 30 samples          0.3 %         0.19 %            tt               extracted array
-Threshold error, 20 samples         31 mV         23.3 mV           ss_cold          schematic
-Input noise, 0 to 40 kHz            30 uV         24.3 uV           ss_hot           schematic, extracted array
-Sense-pin range at +-50 uA          0.2 to 1.2 V  0.29 to 0.87 V    ff_cold, ss_hot  schematic, extracted array
-DAC unit array area                 25,000 um2    22,031 um2                         drawn
-==================================  ============  ================  ===============  ===========================
+==============================  ==========  ===============  ======================  ========================================  ================
+Row                             Limit       Result           Worst at                View                                      Bench
+==============================  ==========  ===============  ======================  ========================================  ================
+mean_code, -40, +5, +30 uA      2 % FS      0.44 % FS        ss_hot, -40 uA          schematic, extracted array                dc_transfer
+power                           3 mW        1.54 mW          tt, -40 uA              schematic, extracted array                dc_transfer
+function_tt, -6 dBFS at 40 kHz  2 %         0.77 %           tt                      schematic, extracted array                sine
+startup                         20 us       13.1 us          ss_hot                  schematic, extracted array                startup
+opamp1_gbw                      40 MHz      56.1 MHz         ss_hot                  schematic                                 opamp1_loop
+opamp1_pm                       60 deg      64.6 deg         ff_cold                 schematic                                 opamp1_loop
+opamp1_cm_pm                    45 deg      71.7 deg         ff_cold                 schematic                                 opamp1_loop
+opamp2_pm                       60 deg      68.8 deg         ss_cold                 schematic                                 opamp2_loop
+opamp2_cm_pm                    45 deg      63.9 deg         ff_cold                 schematic                                 opamp2_loop
+threshold_mismatch, 20 samples  31 mV       23.3 mV          ss_cold                 schematic                                 flash_thresholds
+dac_unit_sigma, 30 samples      0.3 %       0.19 %           tt                      extracted array                           dac_mismatch
+input_noise, estimate           30 uV       23.5 uV          ss_hot, code of +30 uA  schematic, extracted array                noise
+model_sfdr                      85 dB       85.1 dB          ff_cold                 model                                     model_spectrum
+model_agreement                 0.5 % FS    0.22 % FS        tt, +30 uA              model against schematic, extracted array  dc_transfer
+model_sndr_stretch              74 dB       73.4 dB, missed  ff_cold                 model                                     model_spectrum
+model_sfdr_stretch              92 dB       85.1 dB, missed  ff_cold                 model                                     model_spectrum
+logic_bench                     0 failures  0                                        RTL                                       logic_bench
+logic_setup_slack, 5 % derate   0 ns        7.06 ns          slow corner             routed                                    logic_flow
+logic_hold_slack, 5 % derate    0 ns        0.26 ns          fast corner             routed                                    logic_flow
+logic_route                     0           0                                        routed                                    logic_flow
+input_pin_low (own row)         0.2 V       0.29 V           ff_cold                 schematic, extracted array                input_range
+input_pin_high (own row)        1.2 V       0.87 V           ss_hot                  schematic, extracted array                input_range
+ladder_servo_pm (own row)       60 deg      79.4 deg         ss_cold                 schematic                                 ladder_loop
+array_area (dac_array)          25,000 um2  22,031 um2                               drawn                                     layout
+unit_spread (dac_array)         0.1 %       4e-9 %           tt                      extracted                                 dac_array_dc
+DRC, LVS (dac_array)            0, match    0, match                                 drawn                                     Magic, Netgen
+==============================  ==========  ===============  ======================  ========================================  ================
 
-The real-number model rows (SFDR and SNDR over long records, model agreement) are not built. The
-noise figure is an estimate from .noise with the clocked blocks stopped, integrated from 1 Hz,
+Every binding row of the specification holds at every corner it names. The model's SFDR holds by
+0.1 dB at ff_cold, within the scatter of ten DAC draws, and both stretch rows are missed. The three
+planted faults of the models configuration were caught in the same run, the wide DAC unit by the
+model's SFDR.
+
+The noise figure is an estimate from .noise with the clocked blocks stopped, integrated from 1 Hz,
 because ngspice has no periodic noise analysis. It is the worse of two runs, the DAC frozen at mid
-code (19.6 uV) and at the code of +30 uA (24.3 uV), because the DAC reference's noise cancels only
-at mid code.
+code and at the code of +30 uA, because the DAC reference's noise cancels only at mid code. The
+model takes the mid-code density, spread white over the band.
+
+.. image:: model_spectrum.png
+
+The model's output spectrum of its worst record: the lowest SFDR over ten DAC draws at 0.3 % unit
+sigma, three tones and four corners, with the mid-code noise of that corner.
+
+.. image:: input_noise.png
+
+.. image:: startup.png
+
+Start-up from a 1 us supply ramp with the clock starting 5 us after it, at +20 uA: the 64-clock mean
+code, against the band of 2 % of full scale around the ideal code.
 
 .. image:: sine_tt.png
 
-The plot is the whole modulator on transistors at tt with a -6 dBFS sine at 40 kHz (the sine bench
-of the same clean-clone run; ``make sim`` draws it again). A 16-clock moving average stands in for the decimation filter that follows the IP.
+The whole modulator on transistors at tt with a -6 dBFS sine at 40 kHz (``make sim``). A 16-clock
+moving average stands in for the decimation filter that follows the IP.
+
+.. image:: dac_array_layout.png
+
+The DAC unit array (``make layout-png``): eight units in point-symmetric halves round the
+reference, with a ring of dummies, 155 x 142 um.
 
 Timing
 ------
@@ -75,8 +131,11 @@ CLK rising samples the flash. Each comparator resolves and its set-reset latch h
 for the rest of the period. The OES pointer advances on the same edge, and the rotator maps the
 count to SEL combinationally. The DAC flip-flops take SEL on CLK falling, so the DAC pulse starts
 half a clock after the sample, which is the delay the loop was designed for. CODE is registered on
-CLK falling and is stable at the next rising edge.
+CLK falling and is stable at the next rising edge. The logic's routed timing (logic_flow) budgets
+32 ns from the rising edge for THERM, 2 ns of DAC flip-flop setup before the falling edge, and 20 ns
+for the reader of CODE after it.
 
 RST_N is asynchronous and active low. While it is low the pointer stays at unit 0 and the DAC still
 follows the flash, so the loop is closed from the first clock. Hold RST_N low until VDD and CLK are
-stable.
+stable. Its release is not synchronised: a release near a clock edge can start the pointer a clock
+late, which any start unit tolerates, or give one wrong CODE after reset.

@@ -443,6 +443,27 @@ The whole modulator cost far more than the plan's 0.85 s a clock.
   against 5.833 at +30 uA, steady over window starts from 45 to 61 clocks after reset, so it pulls
   the gain down by about 0.5 %, which the model agreement row (0.5 % FS) cannot afford.
 
+The model benches and the logic flow took the CPU over the budget again.
+  The first clean-clone run with model_spectrum, the model agreement in dc_transfer, the wide-unit
+  fault and logic_flow used 7,992 CPU-seconds (``time bash .ci/run``: 131 min 20 s user and 1 min
+  52 s system, 28 min 45 s, commit 1cfd7f7). The new parts took about 1,000 of them: model_spectrum
+  280 at the four corners and as much again under the fault, the block deck inside dc_transfer 188,
+  logic_flow 185, the model's build and tests about 50. The whole-modulator runs took 5,776, against
+  5,418 before, although they had not changed but for R1: sign-off ran eight jobs at once, and the
+  same dc_transfer run at tt took 343 s there and 279 s with four jobs on the machine. Solver
+  settings were tried on dc_transfer at tt and +5 uA, one at a time against 279 s and a mean of
+  4.330: trtol = 15 took 357 s, gear integration 397 s, a 10 ns step cap 314 s against 317 s (a
+  slower reference run), chgtol = 1e-13 changed nothing, 500 ps logic bridge edges 275 s and
+  300 ps clock edges 278 s, and reltol = 2e-2 took 257 s and moved the mean by one code of 200. None
+  was taken. Sign-off now runs four jobs at most, the model records take half the CPU
+  (doc/model.rst), the flash search's print step sits at its 5 ns step cap, which gave the same
+  trip points, and the start-up record ends 22 us after the ramp instead of 24. The clean-clone
+  run of commit 4af3558 then used 6,908 CPU-seconds (``time bash .ci/run``: 113 min 31 s user and
+  1 min 37 s system, 35 min 10 s on eight cores), with the same figures in every row but the
+  start-up times, which stayed at 12.5 to 13.1 us. The whole-modulator benches took 4,965 of them
+  (dc_transfer 3,425 with its block deck, startup 914, sine 627), model_spectrum 288 and
+  logic_flow 192. The margin under 7,200 is about 4 %.
+
 Real-number model
 -----------------
 

@@ -28,53 +28,58 @@ folding harmonics into the band, while the DAC switches about two units a clock.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 21d3331 (`signoff run` of
+Every figure below comes from the clean-clone run of `.ci/run` on commit 4af3558 (`signoff run` of
 signoff/korsense.toml and signoff/dac_array.toml). "Schematic" means the hand-written transistor
 netlists with estimated wire loads; "extracted" means the drawn DAC unit array, extracted by Magic,
-which every bench of the models configuration simulates in place of its schematic. The real-number
-model is not built yet.
+which every bench of the models configuration simulates in place of its schematic; "model" means
+the real-number model with parameters from block runs at the same corner (doc/model.rst).
 
 | Row | Limit | Result | Worst at | Bench | View | Status |
 |---|---|---|---|---|---|---|
-| mean_code, 200-cycle mean at -40, +5, +30 uA | 2 % FS | 0.45 % FS | ff_cold, -40 uA | dc_transfer | schematic, extracted array | met at every corner |
+| mean_code, 200-cycle mean at -40, +5, +30 uA | 2 % FS | 0.44 % FS | ss_hot, -40 uA | dc_transfer | schematic, extracted array | met at every corner |
 | power | 3 mW | 1.54 mW | tt | dc_transfer | schematic, extracted array | met |
 | function_tt, -6 dBFS sine at 40 kHz | 2 % | 0.77 % | tt | sine | schematic, extracted array | met |
 | startup | 20 us | 13.1 us | ss_hot | startup | schematic, extracted array | met at every corner |
 | opamp1_gbw | 40 MHz | 56.1 MHz | ss_hot | opamp1_loop | schematic | met |
-| opamp1_pm | 60 deg | 64.4 deg | ff_cold | opamp1_loop | schematic | met |
+| opamp1_pm | 60 deg | 64.6 deg | ff_cold | opamp1_loop | schematic | met |
 | opamp1_cm_pm | 45 deg | 71.7 deg | ff_cold | opamp1_loop | schematic | met |
 | opamp2_pm | 60 deg | 68.8 deg | ss_cold | opamp2_loop | schematic | met |
 | opamp2_cm_pm | 45 deg | 63.9 deg | ff_cold | opamp2_loop | schematic | met |
 | dac_unit_sigma, 30 samples | 0.3 % | 0.19 % | tt | dac_mismatch | extracted array | met |
 | threshold_mismatch, 20 samples | 31 mV | 23.3 mV | ss_cold | flash_thresholds | schematic | met |
-| input_noise, estimate from .noise | 30 uV | 24.3 uV | ss_hot, code of +30 uA | noise | schematic, extracted array | met |
+| input_noise, estimate from .noise | 30 uV | 23.5 uV | ss_hot, code of +30 uA | noise | schematic, extracted array | met |
+| model_sfdr, ten DAC draws, three tones | 85 dB | 85.1 dB | ff_cold | model_spectrum | model | met at every corner, by 0.1 dB |
+| model_agreement, on mean_code's means | 0.5 % FS | 0.22 % FS | tt, +30 uA | dc_transfer | model against schematic, extracted array | met at every corner |
+| model_sndr_stretch | 74 dB | 73.4 dB | ff_cold | model_spectrum | model | missed (stretch, gates nothing) |
+| model_sfdr_stretch | 92 dB | 85.1 dB | ff_cold | model_spectrum | model | missed (stretch, gates nothing) |
 | input_pin_low / input_pin_high (own rows) | 0.2 V / 1.2 V | 0.29 V / 0.87 V | ff_cold / ss_hot | input_range | schematic, extracted array | met |
 | ladder_servo_pm (own row) | 60 deg | 79.4 deg | ss_cold | ladder_loop | schematic | met |
 | logic_bench | 0 failures | 0 | | logic_bench | RTL | met |
+| logic_setup_slack, 5 % derate | 0 ns | 7.06 ns | slow corner | logic_flow | routed on sky130hd | met |
+| logic_hold_slack, 5 % derate | 0 ns | 0.26 ns | fast corner | logic_flow | routed on sky130hd | met |
+| logic_route | 0 | 0 | | logic_flow | routed on sky130hd | met |
 | DAC array DRC, LVS, unit spread (signoff/dac_array.toml) | 0, match, 0.1 % | 0, match, under 1e-8 % | tt, ss_cold, ff_cold | dac_array_dc | extracted | met |
-| model_sfdr, model_agreement, model stretch rows | | | | | model | not built |
-| logic_setup_slack, logic_hold_slack, logic_route | | | | | | not built |
 
-Both planted faults of the models configuration (a Miller capacitor at a quarter of its area, the
-rotator off by one) and the layout fault of the array (unit 6's b half strapped to unit 7) were caught
-in the same run. The run took 6,476 CPU-seconds (19 min 34 s on eight cores). The loop design's
-circuit model gives a worst SFDR of 86.2 dB for the model row (doc/loop_table.rst). signoff/pending
-lists every open row with its reason, including three misses at crossed corners that `make crossed`
-found (doc/design_notes.rst).
+The three planted faults of the models configuration (a Miller capacitor at a quarter of its area,
+the rotator off by one, DAC unit 3 drawn 2 % wide) and the layout fault of the array (unit 6's b half
+strapped to unit 7) were caught in the same run; the wide unit moved the model's SFDR below 85 dB.
+The run took 6,908 CPU-seconds (113 min 31 s user and 1 min 37 s system, 35 min 10 s on eight cores
+with four sign-off jobs). signoff/pending lists what stays open, with its reasons: two misses of
+opamp1 at crossed corners that `make crossed` found (doc/design_notes.rst).
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V, one domain for analog and logic |
-| IINP, IINN | input | sense current, ±50 uA differential, terminated inside the IP; at full scale the pins stay between 0.30 V and 0.88 V over the corners |
+| IINP, IINN | input | sense current, ±50 uA differential, terminated inside the IP; at full scale the pins stay between 0.29 V and 0.87 V over the corners |
 | IBIAS | input | 10 uA reference current sunk by the IP |
 | CLK | input | 10.24 MHz clock, 50 % duty |
 | RST_N | input | asynchronous active-low reset of the logic; hold it low until VDD and CLK are stable |
 | CODE[3:0] | output | number of comparators that tripped, 0 to 8, registered on CLK falling |
 
 The ideal mean code for a DC input current I is 4 + I R_T / ((R_T + 2 R1) I_u) with R_T = 10 kΩ,
-R1 = 37.09 kΩ and I_u = 1.8 uA, so +50 uA reads 7.300 and -50 uA reads 0.700.
+R1 = 35.85 kΩ and I_u = 1.8 uA, so +50 uA reads 7.400 and -50 uA reads 0.600.
 
 ## Using it
 
