@@ -462,7 +462,10 @@ The model benches and the logic flow took the CPU over the budget again.
   1 min 37 s system, 35 min 10 s on eight cores), with the same figures in every row but the
   start-up times, which stayed at 12.5 to 13.1 us. The whole-modulator benches took 4,965 of them
   (dc_transfer 3,425 with its block deck, startup 914, sine 627), model_spectrum 288 and
-  logic_flow 192. The margin under 7,200 is about 4 %.
+  logic_flow 192. The margin under 7,200 is about 4 %. The next clean-clone run, of commit
+  410f771, which changed only tests, documents and two readers, used 7,101 CPU-seconds (116 min
+  40 s user and 1 min 42 s system, 36 min 9 s) with the same figures in every row, so the CPU of
+  a whole run varies by about 3 % between runs. Sign-off now runs three jobs at most.
 
 Real-number model
 -----------------
