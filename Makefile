@@ -109,10 +109,10 @@ tables:
 loop:
 	$(PYTHON) scripts/loop_design.py
 
-# Sign-off runs at most three jobs at a time. With eight on this machine each ngspice run took about
-# a fifth more CPU (dc_transfer at tt: 343 s against 279 s with four), and a two-core CI machine
-# runs two.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 3 ] && n=3; echo $$n)
+# Sign-off runs at most four jobs at a time. The whole run used 7,992 CPU-seconds with eight jobs,
+# 6,908 and 7,101 with four, and 7,659 with three, so beyond eight jobs the machine's own load
+# moves the CPU more than the job count does. Four keep the run near 36 minutes.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \

@@ -465,7 +465,14 @@ The model benches and the logic flow took the CPU over the budget again.
   logic_flow 192. The margin under 7,200 is about 4 %. The next clean-clone run, of commit
   410f771, which changed only tests, documents and two readers, used 7,101 CPU-seconds (116 min
   40 s user and 1 min 42 s system, 36 min 9 s) with the same figures in every row, so the CPU of
-  a whole run varies by about 3 % between runs. Sign-off now runs three jobs at most.
+  a whole run varies by about 3 % between runs. The run of commit 8176bb9, with three jobs at most
+  and nothing else changed, then used 7,659 CPU-seconds (125 min 39 s user and 2 min 1 s system,
+  46 min 55 s), again with the same figures: each whole-modulator run took 5 to 25 % more CPU than
+  in the run of 4af3558. The CPU of a run thus varies by about 10 % with the machine's own state,
+  and the 7,200 s budget is not reliably met. It stands in signoff/pending. Sign-off runs four
+  jobs at most again, for the wall time. The next cuts that keep every figure are few; reltol =
+  2e-2 would save about 8 % of the whole-modulator CPU but moves the mean codes by one to two codes
+  of 200 and needs its own accuracy check.
 
 Real-number model
 -----------------
