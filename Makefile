@@ -1,5 +1,6 @@
 # korsense-adc
 
+SHELL := bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 RTL := rtl/oes_pointer.sv rtl/oes_rotator.sv rtl/korsense_logic.sv
@@ -64,30 +65,41 @@ test: model
 	$(PYTHON) -m pytest -q tests
 
 # Whole modulator at tt: DC inputs and a -6 dBFS sine, with a plot of the sine record.
-# signoff sim exits non-zero while a row of these benches has no figure yet, so its status is
-# printed and the plot is still made from the sine record. A progress line comes every minute.
+# The plot is made from whatever sine record the run left, then the target exits with signoff
+# sim's status, so a row that is unmet or has no figure fails it. A progress line comes every
+# minute and counts the four transistor records of this run only.
 SIM_OUT := build/sim
-SIM_PLOT := doc/sine_tt.png
+SIM_PLOT := $(SIM_OUT)/sine_tt.png
 SIM_TITLE := whole modulator on transistors, schematic with the extracted DAC array, tt, -6 dBFS at 40 kHz (make sim)
+SIM_RECORDS = $(SIM_OUT)/spec/dc_transfer/*/codes.txt $(SIM_OUT)/spec/sine/*/codes.txt
 
-sim: rtl layout
+sim: rtl layout model
 	@echo "sim: dc_transfer at three DC inputs and sine, tt, four ngspice runs of 4 to 8 minutes each"
 	@echo "sim: run folders in $(SIM_OUT)/spec"
+	@mkdir -p $(SIM_OUT)
 	@( minutes=0; while sleep 60 >/dev/null 2>&1; do minutes=$$((minutes + 1)); \
-		done_runs=$$(find $(SIM_OUT)/spec -name codes.txt 2>/dev/null | wc -l); \
+		done_runs=$$(ls $(SIM_RECORDS) 2>/dev/null | wc -l); \
 		echo "sim: $$minutes min, $$done_runs of 4 runs done"; done ) & ticker=$$!; \
-	$(SIGNOFF) sim signoff/korsense.toml dc_transfer sine --corner tt --out $(SIM_OUT); status=$$?; \
+	$(SIGNOFF) sim signoff/korsense.toml dc_transfer sine --corner tt --out $(SIM_OUT) \
+		2>&1 | tee $(SIM_OUT)/signoff.log; status=$${PIPESTATUS[0]}; \
 	kill $$ticker; \
-	echo "sim: signoff sim exit status $$status; rows without a figure are listed in signoff/pending"
-	$(PYTHON) scripts/plot_sine.py $(SIM_OUT)/spec/sine/tt/codes.txt $(SIM_PLOT) "$(SIM_TITLE)"
-	@echo "sim: plot in $(SIM_PLOT)"
+	plotted=0; if [ -f $(SIM_OUT)/spec/sine/tt/codes.txt ]; then \
+		$(PYTHON) scripts/plot_sine.py $(SIM_OUT)/spec/sine/tt/codes.txt $(SIM_PLOT) "$(SIM_TITLE)" \
+			&& plotted=1 && echo "sim: plot in $(SIM_PLOT)"; \
+	else echo "sim: no sine record, no plot"; fi; \
+	if [ $$status -eq 0 ] && [ $$plotted -eq 1 ]; then echo "sim: every row met"; exit 0; fi; \
+	echo "sim: FAILED, signoff sim exit status $$status; rows missed or without a figure:"; \
+	grep '^row ' $(SIM_OUT)/signoff.log | grep -v ', met ' || echo "sim: (signoff sim printed no row line)"; \
+	exit 1
 
 # Datasheet plots from the bench folders of a sign-off run: the model's worst spectrum, the DC
-# transfer of transistors and model, the input noise density and the start-up.
+# transfer of transistors and model, the input noise density, the start-up and the sine record.
 PLOT_RUN ?= build/signoff/korsense
 PLOT_LABEL ?= signoff run
 plots:
 	$(PYTHON) scripts/plot_datasheet.py $(PLOT_RUN) doc "$(PLOT_LABEL)"
+	$(PYTHON) scripts/plot_sine.py $(PLOT_RUN)/spec/sine/tt/codes.txt doc/sine_tt.png \
+		"whole modulator on transistors, schematic with the extracted DAC array, tt, -6 dBFS at 40 kHz ($(PLOT_LABEL))"
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI. The
 # crossing corners live in their own configuration, which `make check` does not run. Only the

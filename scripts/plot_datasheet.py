@@ -2,7 +2,6 @@
 """Datasheet plots from the bench folders of one sign-off run (signoff run or signoff sim)."""
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -14,27 +13,11 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from korsense import spectrum  # noqa: E402
+from korsense.run_logs import RunLogError, bench_log, figures  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ss_hot": "tab:red", "ff_cold": "tab:green"}
-FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+|inf|nan)\s*$")
-
-
-def figures(log):
-    """The name = number lines of a bench's log."""
-    found = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
-
-
-def bench_log(folder):
-    for name in ("command.log", "run.log"):
-        if (folder / name).exists():
-            return folder / name
-    sys.exit(f"no bench log in {folder}")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ss_hot": "tab:red", "ff_cold": "tab:green",
+           "ff_hot": "tab:orange"}
 
 
 def save(figure, path):
@@ -148,8 +131,11 @@ def main():
     spec = args.run / "spec"
     if not spec.is_dir():
         sys.exit(f"no spec folder in {args.run}")
-    for plot in (model_spectrum, dc_transfer, noise_density, startup):
-        plot(spec, args.output, args.label)
+    try:
+        for plot in (model_spectrum, dc_transfer, noise_density, startup):
+            plot(spec, args.output, args.label)
+    except RunLogError as error:
+        sys.exit(f"plots: {error}")
 
 
 if __name__ == "__main__":
