@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Real-number model spectra at one corner, with parameters from block runs at that corner."""
+"""Real-number model spectra at one corner, with parameters from block runs at that corner, and the
+model's first-integrator phase margin beside the transistors'."""
 import resource
 import sys
 import zlib
@@ -17,6 +18,11 @@ AMPLITUDE_A = 25e-6
 SETTLE_CLOCKS = 512
 UNIT_SIGMA = 0.003
 DAC_DRAWS = tuple(f"dac_draw_{number:02d}" for number in range(1, 11))
+# largest error of the fits that the bench takes
+NOISE_FIT_LIMIT_DB = 1.0
+CROSSOVER_PHASE_LIMIT_DEG = 3.0
+# spot densities of the noise, model against .noise
+SPOT_HZ = (312.5, 781.25, 3125.0, 10e3, 100e3)
 
 
 class BenchError(RuntimeError):
@@ -45,13 +51,54 @@ def print_parameters(parameters, notes, cpu):
     print(f"blocks_cpu_s = {sum(cpu.values()):.1f}")
 
 
+def check_fits(parameters, fits):
+    """Prints the fit errors, the noise spots and the op-amp phases at the loop crossovers, and
+    fails on a noise fit off by more than 1 dB or a phase off by more than 3 deg at a crossover."""
+    noise = fits["noise"]
+    print(f"noise_fit_error_db = {noise['error_db']:.3f}")
+    print(f"noise_mid_uv = {noise['mid_rms_v'] * 1e6:.3f}")
+    print(f"noise_30ua_uv = {noise['high_rms_v'] * 1e6:.3f}")
+    spice = np.interp(np.log(SPOT_HZ), np.log(noise["frequency"]), np.log(noise["density"]))
+    for frequency, measured in zip(SPOT_HZ, np.exp(spice)):
+        label = f"{frequency:g}".replace(".", "p")
+        print(f"noise_spice_nv_{label}hz = {measured * 1e9:.1f}")
+        print(f"noise_model_nv_{label}hz = {model.noise_density_v_rthz(parameters, frequency) * 1e9:.1f}")
+
+    failures = []
+    if not noise["error_db"] <= NOISE_FIT_LIMIT_DB:
+        failures.append(f"noise fit off by {noise['error_db']:.2f} dB")
+    for stage in (1, 2):
+        fit = fits[f"amp{stage}"]
+        _, crossover = model.phase_margin(parameters, stage)
+        measured = blocks.phase_at(fit["frequency"], fit["measured"], crossover)
+        fitted = blocks.phase_at(fit["frequency"], model.amplifier_gain(parameters, stage, fit["frequency"]), crossover)
+        error = abs(fitted - measured)
+        print(f"amp{stage}_fit_error_db = {fit['error_db']:.3f}")
+        print(f"amp{stage}_fit_error_deg = {fit['error_deg']:.3f}")
+        print(f"amp{stage}_crossover_mhz = {crossover / 1e6:.2f}")
+        print(f"amp{stage}_crossover_phase_error_deg = {error:.3f}")
+        if not error <= CROSSOVER_PHASE_LIMIT_DEG:
+            failures.append(f"opamp{stage}'s fit misses its phase at {crossover / 1e6:.1f} MHz by {error:.2f} deg")
+    if failures:
+        raise BenchError("; ".join(failures))
+
+
 def main():
     env = blocks.environment()
     folder = env["folder"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    parameters, notes, cpu = blocks.measure(env, folder / "blocks", trip_search=True)
+    parameters, notes, cpu, fits = blocks.measure(env, folder / "blocks", trip_search=True)
     print_parameters(parameters, notes, cpu)
+    check_fits(parameters, fits)
+
+    # first-integrator margin, the model's from its parameters and the transistors' from opamp1_loop
+    model_pm, _ = model.phase_margin(parameters, 1)
+    transistor_pm, _, loop_cpu = blocks.transistor_phase_margin(env, folder / "opamp1_loop")
+    print(f"model_pm_deg = {model_pm:.2f}")
+    print(f"transistor_pm_deg = {transistor_pm:.2f}")
+    print(f"pm_difference_deg = {abs(model_pm - transistor_pm):.2f}")
+    print(f"opamp1_loop_cpu_s = {loop_cpu:.1f}")
 
     results = []
     for draw in DAC_DRAWS:

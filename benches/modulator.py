@@ -201,7 +201,7 @@ def dc_transfer(args):
 
     # The model at the same input, with parameters from block runs at this corner. The mean code
     # does not depend on the flash thresholds, so the ladder taps stand in for the trip search.
-    parameters, notes, block_cpu = blocks.measure(env, env["folder"] / "blocks", trip_search=False)
+    parameters, notes, block_cpu, _ = blocks.measure(env, env["folder"] / "blocks", trip_search=False)
     for note in notes:
         print(note)
     stimulus = model.Stimulus(input_dc_a=args.iin_ua * 1e-6, record_points=measured, settle_clocks=SETTLE)

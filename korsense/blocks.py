@@ -2,10 +2,10 @@
 """Block simulations that give the real-number model its parameters at one corner.
 
 One ngspice run holds the circuit of the op-amp loop benches, with both op-amps behind injection
-sources, and beside it the termination and the two RC networks on their own. Its two AC runs give
-the loaded op-amps and the RC branches, the first one's operating point gives the resistors, the
-DAC units and the ladder taps, and a noise run gives the input noise at mid code. The flash's
-trip-point search is the flash_thresholds deck, run apart when it is asked for.
+sources, and beside it the termination and the two RC networks on their own. Its AC runs give the
+loaded op-amps and the RC branches, the first one's operating point gives the resistors, the DAC
+units and the ladder taps, and two noise runs give the input noise at mid code and at +30 uA. The
+flash's trip-point search is the flash_thresholds deck, run apart when it is asked for.
 """
 import argparse
 import math
@@ -21,20 +21,18 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 
 PARAMETERS = (
-    ["termination_ohm", "r1_ohm", "c1_f", "rz1_ohm", "r2_ohm", "c2_f", "rz2_ohm", "cp1_f", "cp2_f",
-     "amp1_gain", "amp1_gbw_hz", "amp1_pole_hz", "amp2_gain", "amp2_gbw_hz", "amp2_pole_hz"]
+    ["termination_ohm", "r1_ohm", "c1_f", "rz1_ohm", "r2_ohm", "c2_f", "rz2_ohm", "cp1_f", "cp2_f"]
+    + [f"amp{k}_{name}" for k in (1, 2) for name in ("gain", "gbw_hz", "zero_hz", "pole2_hz", "pole3_hz")]
     + [f"threshold{k}_v" for k in range(8)]
     + [f"unit{k}_a" for k in range(8)]
-    + ["noise_v_rthz", "delay_clocks"])
+    + ["noise_v_rthz"]
+    + [f"flicker{k}_{name}" for k in range(5) for name in ("v_rthz", "hz")]
+    + ["delay_clocks"])
 
 # Design values. The comparators decide on the rising edge and the DAC latches on the falling one.
 DELAY_CLOCKS = 0.5
-# second pole where the open-loop phase at 100 MHz is above -90 degrees, as in the loop design
-DEFAULT_POLE_HZ = 1e9
 
-# op-amps: DC gain at 0 Hz, GBW as gain times 5 MHz, second pole from the phase at 100 MHz
-GBW_HZ = 5e6
-PHASE_HZ = 100e6
+# op-amps: DC gain at 0 Hz, then GBW, zero and two more poles fitted over FIT_HZ
 AC_POINTS = 21
 AC_STOP_HZ = 100e6
 # virtual-ground capacitance, averaged over the loop crossovers
@@ -50,6 +48,14 @@ RC_HZ = 5e6
 BAND_HZ = (1.0, 40e3)
 SCALE_OHM = 10e3
 NOISE_POINTS_PER_DECADE = 10
+NOISE_HZ = (1.0, 1e6)
+# shaped noise: white plus first-order sections, one corner a decade
+NOISE_FIT_HZ = (100.0, 1e6)
+FLICKER_HZ = tuple(10 ** (1.5 + k) for k in range(5))
+HIGH_CODE = 6
+HIGH_INPUT_A = 30e-6
+FIT_HZ = (1e6, 300e6)
+FIT_POINTS_PER_DECADE = 20
 
 FRONT_END_LEVELS = ["integrator1", "integrator2", "dac", "flash"]
 AMP1_VECTORS = ["v(v1p)", "v(v1n)", "v(inp1)", "v(inn1)", "v(vg1p)", "v(vg1n)", "v(iinp)", "v(iinn)",
@@ -200,6 +206,10 @@ let dc_r2_v = v(t2ip) - v(t2gp)
 let dc_r2_i = i(vt2gp)
 {prints}
 
+* opamp1 over the fit band
+ac dec {FIT_POINTS_PER_DECADE} {FIT_HZ[0]:g} {FIT_HZ[1]:g}
+wrdata {folder}/amp1_fit.txt {' '.join(AMP1_VECTORS[:4])}
+
 * opamp2 injection, differential
 alter @vinj1p[acmag] = 0
 alter @vinj1n[acmag] = 0
@@ -208,14 +218,24 @@ alter @vinj2n[acmag] = 1
 alter @vinj2n[acphase] = 180
 ac lin {AC_POINTS} 0 {AC_STOP_HZ:g}
 wrdata {folder}/amp2_ac.txt {' '.join(AMP2_VECTORS)}
+ac dec {FIT_POINTS_PER_DECADE} {FIT_HZ[0]:g} {FIT_HZ[1]:g}
+wrdata {folder}/amp2_fit.txt {' '.join(AMP2_VECTORS[:4])}
 
 * input current noise at mid code
 alter @vinj2p[acmag] = 0
 alter @vinj2n[acmag] = 0
 alter @iin[acmag] = 1
-noise v(v1p, v1n) iin dec {NOISE_POINTS_PER_DECADE} {BAND_HZ[0]:g} {BAND_HZ[1]:g}
+noise v(v1p, v1n) iin dec {NOISE_POINTS_PER_DECADE} {NOISE_HZ[0]:g} {NOISE_HZ[1]:g}
 setplot previous
-wrdata {folder}/noise.txt inoise_spectrum
+wrdata {folder}/noise_mid.txt inoise_spectrum
+
+* input current noise at the code of +30 uA, units 4 and 5 on
+alterparam dac_code = {HIGH_CODE}
+reset
+alter iin dc = {HIGH_INPUT_A:g}
+noise v(v1p, v1n) iin dec {NOISE_POINTS_PER_DECADE} {NOISE_HZ[0]:g} {NOISE_HZ[1]:g}
+setplot previous
+wrdata {folder}/noise_high.txt inoise_spectrum
 .endc
 .end
 """
@@ -224,6 +244,15 @@ wrdata {folder}/noise.txt inoise_spectrum
 def trip_search_deck(env):
     bench = (ROOT / "benches" / "flash_thresholds.sp").read_text()
     return f"""* korsense-adc block parameters: flash trip-point search
+.include {env['header']}
+.include {env['netlist']}
+{bench}"""
+
+
+def opamp1_loop_deck(env):
+    # the deck's first line is its title
+    bench = (ROOT / "benches" / "opamp1_loop.sp").read_text().split("\n", 1)[1]
+    return f"""* korsense-adc block parameters: first integrator's loop on transistors
 .include {env['header']}
 .include {env['netlist']}
 {bench}"""
@@ -327,31 +356,94 @@ def point(frequency, target):
     return index
 
 
-def second_pole(phase_deg, frequency, first_pole):
-    """Second pole of a two-pole amplifier from its phase at one frequency, or None where the phase
-    is above -90 degrees (a zero holds it up, and two poles cannot give it)."""
-    if not -180 < phase_deg <= 0:
-        raise BlockError(f"open-loop phase {phase_deg:.1f} deg at {frequency:g} Hz fits no two-pole amplifier")
-    if phase_deg > -90:
-        return None
-    lag = -phase_deg - math.degrees(math.atan(frequency / first_pole))
-    if lag <= 0:
-        return None
-    return frequency / math.tan(math.radians(lag))
+def amplifier_response(frequency, gain, gbw_hz, zero_hz, pole2_hz, pole3_hz):
+    """A0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)(1 + s/wp3)), with wp1 = GBW / A0."""
+    s = 1j * np.asarray(frequency, dtype=float)
+    return gain * (1 + s / zero_hz) / ((1 + s * gain / gbw_hz) * (1 + s / pole2_hz) * (1 + s / pole3_hz))
 
 
-def amplifier(frequency, gain):
-    """DC gain, GBW and second pole of a loaded op-amp from its open-loop gain at 0 Hz, 5 MHz and
-    100 MHz. The pole is None where the phase does not reach -90 degrees."""
+def levenberg_marquardt(residual, start, iterations=200):
+    """Least squares of residual(x) from start, with a forward-difference Jacobian."""
+    x = np.asarray(start, dtype=float)
+    error = residual(x)
+    cost = error @ error
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((error.size, x.size))
+        for k in range(x.size):
+            shifted = x.copy()
+            shifted[k] += 1e-7
+            jacobian[:, k] = (residual(shifted) - error) / 1e-7
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        while True:
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            trial = residual(x + step)
+            trial_cost = trial @ trial
+            if trial_cost < cost:
+                break
+            damping *= 4
+            if damping > 1e10:
+                return x
+        x, error, converged = x + step, trial, cost - trial_cost < 1e-12 * cost
+        cost = trial_cost
+        damping = max(damping / 3, 1e-12)
+        if converged:
+            break
+    return x
+
+
+def amplifier(frequency, gain, fit_frequency, fit_gain):
+    """DC gain from the 0 Hz point of one sweep, and GBW, zero and two more poles fitted to the
+    other over FIT_HZ, on the logarithm of the response (nepers and radians alike)."""
     dc = gain[point(frequency, 0.0)]
     if not (dc.real > 0 and abs(dc.imag) <= 1e-6 * dc.real):
         raise BlockError(f"open-loop gain at 0 Hz is {dc}, not a positive number")
-    gbw = abs(gain[point(frequency, GBW_HZ)]) * GBW_HZ
-    phase = math.degrees(np.angle(gain[point(frequency, PHASE_HZ)]))
-    if not gbw > 0:
-        raise BlockError("no gain at 5 MHz")
-    return {"gain": dc.real, "gbw_hz": gbw, "pole_hz": second_pole(phase, PHASE_HZ, gbw / dc.real),
-            "phase_deg": phase}
+    fit_frequency = np.asarray(fit_frequency, dtype=float)
+    fit_gain = np.asarray(fit_gain, dtype=complex)
+    band = (fit_frequency >= FIT_HZ[0] * (1 - 1e-9)) & (fit_frequency <= FIT_HZ[1] * (1 + 1e-9))
+    if band.sum() < 10 or not np.all(np.isfinite(fit_gain[band])) or np.any(fit_gain[band] == 0):
+        raise BlockError(f"too few finite AC points over {FIT_HZ[0]:g} to {FIT_HZ[1]:g} Hz")
+    fit_frequency, fit_gain = fit_frequency[band], fit_gain[band]
+    # the lowest point lies far above the first pole, where the gain falls at 20 dB a decade
+    if not -100 < math.degrees(np.angle(fit_gain[0])) < -80:
+        raise BlockError(f"open-loop phase {math.degrees(np.angle(fit_gain[0])):.1f} deg at "
+                         f"{fit_frequency[0]:g} Hz is not an integrator's")
+
+    def residual(x):
+        error = np.log(amplifier_response(fit_frequency, dc.real, *np.exp(x)) / fit_gain)
+        return np.concatenate([error.real, error.imag])
+
+    # start from the best of a coarse grid, pole2 below pole3
+    gbw = abs(fit_gain[0]) * fit_frequency[0]
+    grid = np.log(np.logspace(7, 10.5, 15))
+    best = None
+    for zero in grid:
+        for pole2 in grid:
+            for pole3 in grid[grid >= pole2]:
+                x = np.array([math.log(gbw), zero, pole2, pole3])
+                error = residual(x)
+                if best is None or error @ error < best[0]:
+                    best = (error @ error, x)
+    x = levenberg_marquardt(residual, best[1])
+    gbw, zero, pole2, pole3 = np.exp(x)
+    pole2, pole3 = sorted((pole2, pole3))
+    if not all(math.isfinite(value) and value > 0 for value in (gbw, zero, pole2, pole3)):
+        raise BlockError(f"op-amp fit gave GBW {gbw}, zero {zero}, poles {pole2} and {pole3}")
+    error = np.log(amplifier_response(fit_frequency, dc.real, gbw, zero, pole2, pole3) / fit_gain)
+    return {"gain": dc.real, "gbw_hz": gbw, "zero_hz": zero, "pole2_hz": pole2, "pole3_hz": pole3,
+            "error_db": float(np.max(np.abs(error.real)) * 20 / math.log(10)),
+            "error_deg": float(np.degrees(np.max(np.abs(error.imag)))),
+            "frequency": fit_frequency, "measured": fit_gain}
+
+
+def phase_at(frequency, response, target):
+    """Phase in degrees at target, interpolated on a log frequency axis (unwrapped)."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= target <= frequency[-1]:
+        raise BlockError(f"{target:g} Hz lies outside the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz")
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    return float(np.interp(math.log(target), np.log(frequency), phase))
 
 
 def differential(vectors, positive, negative):
@@ -427,19 +519,79 @@ def band_rms(frequency, density, low, high):
     return math.sqrt(total)
 
 
+def nonnegative_least_squares(matrix, target, iterations=100):
+    """x >= 0 minimizing |matrix x - target| (Lawson and Hanson's active set)."""
+    columns = matrix.shape[1]
+    free = np.zeros(columns, dtype=bool)
+    x = np.zeros(columns)
+    for _ in range(iterations):
+        gradient = matrix.T @ (target - matrix @ x)
+        if free.all() or np.max(gradient[~free]) <= 1e-12 * np.max(np.abs(gradient)):
+            break
+        free[np.argmax(np.where(free, -np.inf, gradient))] = True
+        while True:
+            trial = np.zeros(columns)
+            trial[free] = np.linalg.lstsq(matrix[:, free], target, rcond=None)[0]
+            if np.all(trial[free] > 0):
+                x = trial
+                break
+            blocked = free & (trial <= 0)
+            x = x + np.min(x[blocked] / (x[blocked] - trial[blocked])) * (trial - x)
+            free &= x > 0
+    return x
+
+
+def flicker_density(frequency, white, levels, corners=FLICKER_HZ):
+    """Density of white noise plus first-order sections, each level its density below its corner."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.full(frequency.shape, white ** 2)
+    for level, corner in zip(levels, corners):
+        power = power + level ** 2 / (1 + (frequency / corner) ** 2)
+    return np.sqrt(power)
+
+
+def fit_noise(frequency, density):
+    """White level and section levels whose density follows the given one over NOISE_FIT_HZ, and
+    the largest error there in dB. The relative error is weighted towards its largest values until
+    the fit is near minimax."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    band = (frequency >= NOISE_FIT_HZ[0] * (1 - 1e-9)) & (frequency <= NOISE_FIT_HZ[1] * (1 + 1e-9))
+    if band.sum() < 2 * (len(FLICKER_HZ) + 1) or not np.all(density[band] > 0):
+        raise BlockError(f"noise spectrum has too few positive points over {NOISE_FIT_HZ[0]:g} to "
+                         f"{NOISE_FIT_HZ[1]:g} Hz")
+    frequency, power = frequency[band], density[band] ** 2
+    shapes = np.column_stack([np.ones_like(frequency)]
+                             + [1 / (1 + (frequency / corner) ** 2) for corner in FLICKER_HZ]) / power[:, None]
+    weights = np.ones_like(frequency)
+    for _ in range(40):
+        root = np.sqrt(weights)
+        coefficients = nonnegative_least_squares(shapes * root[:, None], root)
+        ratio = shapes @ coefficients
+        if not np.all(ratio > 0):
+            raise BlockError("noise fit has no level left")
+        weights = np.abs(np.log(ratio)) + 1e-3
+    error_db = float(np.max(np.abs(10 * np.log10(ratio))))
+    levels = np.sqrt(coefficients)
+    return float(levels[0]), [float(level) for level in levels[1:]], error_db
+
+
 # the whole set
 
 def measure(env, folder, trip_search=False):
-    """Every model parameter at the corner of env, as (values, notes, cpu): the notes name the
-    design values and defaults taken, and cpu holds the CPU seconds of each ngspice run."""
+    """Every model parameter at the corner of env, as (values, notes, cpu, fits): the notes name the
+    design values taken, cpu holds the CPU seconds of each ngspice run, and fits the op-amp and
+    noise fits with their errors and the data they were fitted to."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    values, notes, cpu = {}, [], {}
+    values, notes, cpu, fits = {}, [], {}, {}
 
     output, cpu["front_end"] = run(folder, "front_end", front_end_deck(env, folder))
     dc = printed(output, DC_VALUES)
     amp1 = read_vectors(folder / "amp1_ac.txt", AMP1_VECTORS)
     amp2 = read_vectors(folder / "amp2_ac.txt", AMP2_VECTORS)
+    amp1_fit = read_vectors(folder / "amp1_fit.txt", AMP1_VECTORS[:4])
+    amp2_fit = read_vectors(folder / "amp2_fit.txt", AMP2_VECTORS[:4])
 
     # resistors, and the RC branches at 5 MHz
     values["termination_ohm"] = resistance(dc["dc_termination_v"], dc["dc_termination_i"])
@@ -450,18 +602,15 @@ def measure(env, folder, trip_search=False):
     values["rz2_ohm"], values["c2_f"] = series_rc(1 / amp1["i(vt2gn)"][at], RC_HZ)
 
     # loaded op-amps
-    for name, vectors, out, into in (("amp1", amp1, ("v(v1p)", "v(v1n)"), ("v(inp1)", "v(inn1)")),
-                                     ("amp2", amp2, ("v(v2p)", "v(v2n)"), ("v(inp2)", "v(inn2)"))):
+    for name, vectors, swept, out, into in (
+            ("amp1", amp1, amp1_fit, ("v(v1p)", "v(v1n)"), ("v(inp1)", "v(inn1)")),
+            ("amp2", amp2, amp2_fit, ("v(v2p)", "v(v2n)"), ("v(inp2)", "v(inn2)"))):
         gain = differential(vectors, *out) / differential(vectors, *into)
-        fit = amplifier(vectors["frequency"], gain)
-        values[f"{name}_gain"] = fit["gain"]
-        values[f"{name}_gbw_hz"] = fit["gbw_hz"]
-        if fit["pole_hz"] is None:
-            values[f"{name}_pole_hz"] = DEFAULT_POLE_HZ
-            notes.append(f"{name}: open-loop phase {fit['phase_deg']:.1f} deg at 100 MHz is above -90, "
-                         f"so the second pole is the loop design's {DEFAULT_POLE_HZ / 1e9:g} GHz")
-        else:
-            values[f"{name}_pole_hz"] = fit["pole_hz"]
+        fit = amplifier(vectors["frequency"], gain, swept["frequency"],
+                        differential(swept, *out) / differential(swept, *into))
+        for key in ("gain", "gbw_hz", "zero_hz", "pole2_hz", "pole3_hz"):
+            values[f"{name}_{key}"] = fit[key]
+        fits[name] = fit
     values["cp1_f"] = virtual_ground_capacitance(
         amp1, ("v(vg1p)", "v(vg1n)"), ("v(inp1)", "v(inn1)"), ("v(iinp)", "v(iinn)"),
         ("v(xrc1.zp)", "v(xrc1.zn)"), ("i(vinj1p)", "i(vinj1n)"), values["r1_ohm"], values["c1_f"])
@@ -476,12 +625,24 @@ def measure(env, folder, trip_search=False):
             raise BlockError(f"DAC unit {k} carries {unit} A")
         values[f"unit{k}_a"] = unit
 
-    # Noise at mid code on the 10 kOhm scale, taken white over the band. ngspice's own band
-    # integral reads about 2.5 % high at 40 points a decade, so the spectrum is integrated here
-    # as power laws between points, which holds within 0.1 % at 10 points a decade.
-    frequency, density = read_spectrum(folder / "noise.txt", "inoise_spectrum")
-    rms = band_rms(frequency, density * SCALE_OHM, *BAND_HZ)
-    values["noise_v_rthz"] = rms / math.sqrt(BAND_HZ[1])
+    # Noise on the 10 kOhm scale at the worse of mid code and +30 uA, shaped as its spectrum.
+    # ngspice's own band integral reads about 2.5 % high at 40 points a decade, so the spectrum is
+    # integrated here as power laws between points, which holds within 0.1 % at 10 points a decade.
+    spectra = {}
+    for code in ("mid", "high"):
+        frequency, density = read_spectrum(folder / f"noise_{code}.txt", "inoise_spectrum")
+        spectra[code] = (frequency, density * SCALE_OHM, band_rms(frequency, density * SCALE_OHM, *BAND_HZ))
+    worse = max(spectra, key=lambda code: spectra[code][2])
+    frequency, density, rms = spectra[worse]
+    white, levels, error_db = fit_noise(frequency, density)
+    values["noise_v_rthz"] = white
+    for k, (level, corner) in enumerate(zip(levels, FLICKER_HZ)):
+        values[f"flicker{k}_v_rthz"] = level
+        values[f"flicker{k}_hz"] = corner
+    fits["noise"] = {"code": worse, "band_rms_v": rms, "error_db": error_db, "frequency": frequency,
+                     "density": density, "mid_rms_v": spectra["mid"][2], "high_rms_v": spectra["high"][2]}
+    notes.append(f"noise: the code of {'+30 uA' if worse == 'high' else 'mid scale'}, "
+                 f"{rms * 1e6:.2f} uV over the band against {spectra['mid' if worse == 'high' else 'high'][2] * 1e6:.2f}")
 
     # trip points
     if trip_search:
@@ -498,7 +659,16 @@ def measure(env, folder, trip_search=False):
 
     values["delay_clocks"] = DELAY_CLOCKS
     notes.append(f"delay_clocks: the design value {DELAY_CLOCKS}")
-    return values, notes, cpu
+    return values, notes, cpu, fits
+
+
+def transistor_phase_margin(env, folder):
+    """pm_deg and loop_crossover_mhz of the opamp1_loop deck at the corner of env, and its CPU."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    output, cpu = run(folder, "opamp1_loop", opamp1_loop_deck(env))
+    figures = printed(output, ["pm_deg", "loop_crossover_mhz"])
+    return figures["pm_deg"], figures["loop_crossover_mhz"] * 1e6, cpu
 
 
 def parameter_text(values, title):
@@ -528,7 +698,7 @@ def main():
     args = parser.parse_args()
     env = environment()
     folder = args.folder or env["folder"]
-    values, notes, cpu = measure(env, folder, args.trip_search)
+    values, notes, cpu, _ = measure(env, folder, args.trip_search)
     corner = os.environ.get("SIGNOFF_CORNER", "one corner")
     (Path(folder) / "parameters.txt").write_text(parameter_text(values, f"model parameters at {corner}"))
     report(values, notes, cpu)

@@ -164,10 +164,13 @@ def expm(matrix):
 
 @dataclass
 class Amplifier:
-    """Loaded op-amp as two poles: gbw_hz is gain times frequency, pole_hz where the phase is -135."""
+    """Loaded op-amp: gbw_hz is gain times frequency, pole_hz the second pole, and a zero and a third
+    pole where they are finite."""
     gbw_hz: float
     pole_hz: float
     dc_gain: float = 3000.0
+    zero_hz: float = math.inf
+    pole3_hz: float = math.inf
 
 
 @dataclass
@@ -190,51 +193,73 @@ class Circuit:
     thresholds: tuple = tuple(i - 3.5 for i in range(LEVELS))
 
     def matrices(self):
-        """State x = (VG1, VC1, stage1, V1, VG2, VC2, stage2, V2), inputs (u, d) in unit currents."""
+        """State (VG1, VC1, stage1, poles1, VG2, VC2, stage2, poles2), one node for each finite op-amp
+        pole past the first, inputs (u, d) in unit currents."""
         for amp in (self.amp1, self.amp2):
-            if not (amp.gbw_hz > 0 and amp.pole_hz > 0 and amp.dc_gain > 0):
-                raise ValueError(f"op-amp needs a positive GBW, second pole and gain: {amp}")
+            if not (amp.gbw_hz > 0 and amp.pole_hz > 0 and amp.dc_gain > 0 and amp.zero_hz > 0
+                    and amp.pole3_hz > 0 and math.isfinite(amp.pole_hz)):
+                raise ValueError(f"op-amp needs a positive GBW, second pole, gain, zero and third pole: {amp}")
         f = math.sqrt(self.rc_factor)
         p = self.parts
         rs1 = (self.termination_ohm / 2 + p.r1) * f
         c1, rz1 = p.c1 * f, p.rz1 * f
         r2, c2, rz2 = p.r2 * f, p.c2 * f, p.rz2 * f
-        cp1, cp2 = self.cp1, self.cp2
-        a = np.zeros((8, 8))
-        b = np.zeros((8, 2))
-        for offset, rin, rz, c, cp, amp in ((0, rs1, rz1, c1, cp1, self.amp1), (4, r2, rz2, c2, cp2, self.amp2)):
-            g, vc, stage, out = offset, offset + 1, offset + 2, offset + 3
+        sizes = [5 if math.isfinite(amp.pole3_hz) else 4 for amp in (self.amp1, self.amp2)]
+        count = sum(sizes)
+        a = np.zeros((count, count))
+        b = np.zeros((count, 2))
+        rows = []
+        offset = 0
+        for size, rin, rz, c, cp, amp in ((sizes[0], rs1, rz1, c1, self.cp1, self.amp1),
+                                          (sizes[1], r2, rz2, c2, self.cp2, self.amp2)):
+            g, vc, stage = offset, offset + 1, offset + 2
             unity = 2 * math.pi * amp.gbw_hz
-            pole = 2 * math.pi * amp.pole_hz
+            poles = [2 * math.pi * amp.pole_hz] + ([2 * math.pi * amp.pole3_hz] if size == 5 else [])
+            # op-amp: integrating first stage with finite gain, then the poles in a chain; the zero
+            # weighs the last pole's input against its output
+            a[stage, stage] = -unity / amp.dc_gain
+            a[stage, g] = -unity
+            chain = [stage] + list(range(stage + 1, stage + 1 + len(poles)))
+            for node, source, pole in zip(chain[1:], chain[:-1], poles):
+                a[node, source] = pole
+                a[node, node] = -pole
+            weight = poles[-1] / (2 * math.pi * amp.zero_hz)
+            out = np.zeros(count)
+            out[chain[-1]] = 1 - weight
+            out[chain[-2]] += weight
+            rows.append(out)
             # virtual ground: input resistor, feedback branch Rz in series with C
             a[g, g] = -(1 / rin + 1 / rz) / cp
             a[g, vc] = 1 / (rz * cp)
-            a[g, out] = 1 / (rz * cp)
+            a[g] += out / (rz * cp)
             a[vc, g] = 1 / (rz * c)
             a[vc, vc] = -1 / (rz * c)
-            a[vc, out] = -1 / (rz * c)
-            # op-amp: integrating first stage with finite gain, then the second pole
-            a[stage, stage] = -unity / amp.dc_gain
-            a[stage, g] = -unity
-            a[out, stage] = pole
-            a[out, out] = -pole
+            a[vc] -= out / (rz * c)
+            offset += size
         # second integrator's input resistor from V1
-        a[4, 3] = 1 / (r2 * cp2)
-        b[0, 0] = self.unit_a / cp1
-        b[0, 1] = -self.unit_a / cp1
+        a[sizes[0]] += rows[0] / (r2 * self.cp2)
+        b[0, 0] = self.unit_a / self.cp1
+        b[0, 1] = -self.unit_a / self.cp1
+        self.output_rows = rows
         return a, b
 
     def steps(self):
         """Exact discretization over the two pieces of a clock (delay, then 1 - delay)."""
         a, b = self.matrices()
+        count = len(a)
         pieces = []
         for hold in (self.delay, 1 - self.delay):
-            augmented = np.zeros((10, 10))
-            augmented[:8, :8] = a * TS * hold
-            augmented[:8, 8:] = b * TS * hold
+            augmented = np.zeros((count + 2, count + 2))
+            augmented[:count, :count] = a * TS * hold
+            augmented[:count, count:] = b * TS * hold
             exponential = expm(augmented)
-            pieces.append((exponential[:8, :8], exponential[:8, 8:]))
+            pieces.append((exponential[:count, :count], exponential[:count, count:]))
         return pieces
+
+    def outputs(self):
+        """Rows of the state that give V1 and V2 per side."""
+        self.matrices()
+        return self.output_rows
 
     def int2_bandwidth_ratio(self):
         """int2's own loop bandwidth (GBW times the feedback factor R2 / (R2 + Rz2)) over its
@@ -271,23 +296,24 @@ def simulate_circuit(circuit, amplitude, cycles, points, unit_errors=None, offse
         for code in range(LEVELS + 1):
             chosen = np.array([(index - start) % LEVELS < code for index in range(LEVELS)])
             levels[start, code] = 0.5 * (units[chosen].sum() - units[~chosen].sum())
-    # one step a clock: the second half applied after the first, and V2 half way read from row 7
+    # one step a clock: the second half applied after the first, and V2 half way
+    v1_row, v2_row = circuit.outputs()
     first_drive = np.outer(drive[:, 0] + noise, first_input[:, 0])
     second_drive = np.outer(drive[:, 1] + noise, second_input[:, 0])
     clock_state = second_state @ first_state
     clock_drive = first_drive @ second_state.T + second_drive
     previous_dac = second_state @ first_input[:, 1]
     level_dac = second_input[:, 1]
-    middle_row, middle_drive, middle_dac = first_state[7], first_drive[:, 7].tolist(), float(first_input[7, 1])
+    middle_row, middle_drive, middle_dac = v2_row @ first_state, (first_drive @ v2_row).tolist(), float(v2_row @ first_input[:, 1])
     threshold_list = sorted(float(value) for value in thresholds)
     level_table = levels.tolist()
     scale = 1 / volts_per_code
-    state = np.zeros(8)
+    state = np.zeros(len(v2_row))
     previous = 0.0
     codes = [0] * total
     peak_sampled = peak_between = peak_v1 = 0.0
     for n in range(total):
-        y = float(state[7]) * scale
+        y = float(v2_row @ state) * scale
         code = bisect.bisect_left(threshold_list, y)
         codes[n] = code
         level = level_table[n % LEVELS][code]
@@ -295,7 +321,7 @@ def simulate_circuit(circuit, amplitude, cycles, points, unit_errors=None, offse
             middle = float(middle_row @ state) + middle_drive[n] + middle_dac * previous
             peak_sampled = max(peak_sampled, abs(y))
             peak_between = max(peak_between, abs(middle) * scale)
-            peak_v1 = max(peak_v1, abs(float(state[3])))
+            peak_v1 = max(peak_v1, abs(float(v1_row @ state)))
         state = clock_state @ state
         state += clock_drive[n]
         state += previous_dac * previous + level_dac * level

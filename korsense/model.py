@@ -13,17 +13,20 @@ CLOCK_HZ = 10.24e6
 NOISE_SCALE_OHM = 10e3
 LEVELS = 8
 LADDER_STEP_V = 0.125
+FLICKER_SECTIONS = 5
+# one corner a decade, as the block runs fit them
+FLICKER_HZ = tuple(10 ** (1.5 + k) for k in range(FLICKER_SECTIONS))
 
 NAMES = (
     "termination_ohm",
     "r1_ohm", "c1_f", "rz1_ohm",
     "r2_ohm", "c2_f", "rz2_ohm",
     "cp1_f", "cp2_f",
-    "amp1_gain", "amp1_gbw_hz", "amp1_pole_hz",
-    "amp2_gain", "amp2_gbw_hz", "amp2_pole_hz",
+    *(f"amp{k}_{name}" for k in (1, 2) for name in ("gain", "gbw_hz", "zero_hz", "pole2_hz", "pole3_hz")),
     *(f"threshold{k}_v" for k in range(LEVELS)),
     *(f"unit{k}_a" for k in range(LEVELS)),
     "noise_v_rthz",
+    *(f"flicker{k}_{name}" for k in range(FLICKER_SECTIONS) for name in ("v_rthz", "hz")),
     "delay_clocks",
 )
 
@@ -83,22 +86,31 @@ def write_parameters(path, parameters, comment=None):
     Path(path).write_text(header + format_parameters(parameters))
 
 
+# A zero on the third pole cancels it, which leaves two poles.
+CANCELLED_HZ = 10e9
+
+
 def design_parameters():
-    """Design values with ideal thresholds, equal units and no noise, and the loaded op-amps of
-    the tt corner from the loop design table (scripts/loop_design.py)."""
+    """Design values with ideal thresholds, equal units and no noise, and the loaded two-pole
+    op-amps of the tt corner from the loop design table (scripts/loop_design.py)."""
     parameters = {
         "termination_ohm": 10e3,
         "r1_ohm": 35.85e3, "c1_f": 5e-12, "rz1_ohm": 11.69e3,
         "r2_ohm": 51.25e3, "c2_f": 2e-12, "rz2_ohm": 86.3e3,
         "cp1_f": 0.5e-12, "cp2_f": 0.15e-12,
-        "amp1_gain": 3000.0, "amp1_gbw_hz": 73.5e6, "amp1_pole_hz": 1e9,
-        "amp2_gain": 3000.0, "amp2_gbw_hz": 35.9e6, "amp2_pole_hz": 300e6,
+        "amp1_gain": 3000.0, "amp1_gbw_hz": 73.5e6, "amp1_pole2_hz": 1e9,
+        "amp2_gain": 3000.0, "amp2_gbw_hz": 35.9e6, "amp2_pole2_hz": 300e6,
         "noise_v_rthz": 0.0,
         "delay_clocks": 0.5,
     }
+    for k in (1, 2):
+        parameters[f"amp{k}_zero_hz"] = parameters[f"amp{k}_pole3_hz"] = CANCELLED_HZ
     for k in range(LEVELS):
         parameters[f"threshold{k}_v"] = (k - 3.5) * LADDER_STEP_V
         parameters[f"unit{k}_a"] = 1.8e-6
+    for k, corner in enumerate(FLICKER_HZ):
+        parameters[f"flicker{k}_v_rthz"] = 0.0
+        parameters[f"flicker{k}_hz"] = corner
     return parameters
 
 
@@ -109,8 +121,8 @@ def ideal_parameters():
     20 times the clock; their DC gain is 10^6, their second pole 2 GHz, and the virtual grounds
     carry 20 fF."""
     return dict(design_parameters(), cp1_f=20e-15, cp2_f=20e-15,
-                amp1_gain=1e6, amp1_gbw_hz=200e6, amp1_pole_hz=2e9,
-                amp2_gain=1e6, amp2_gbw_hz=200e6, amp2_pole_hz=2e9)
+                amp1_gain=1e6, amp1_gbw_hz=200e6, amp1_pole2_hz=2e9,
+                amp2_gain=1e6, amp2_gbw_hz=200e6, amp2_pole2_hz=2e9)
 
 
 def ideal_mean_code(parameters, input_a):
@@ -238,3 +250,106 @@ def noise_samples(seed, count):
 def noise_sigma_a(parameters, steps):
     """Input current noise per step: density / 10 kOhm times sqrt(f_step / 2)."""
     return parameters["noise_v_rthz"] / NOISE_SCALE_OHM * math.sqrt(CLOCK_HZ * steps / 2)
+
+
+def flicker_sigma_a(parameters):
+    """Spread of each section's current: level / 10 kOhm times sqrt(pi fc / 2)."""
+    return [parameters[f"flicker{k}_v_rthz"] / NOISE_SCALE_OHM * math.sqrt(parameters[f"flicker{k}_hz"] * math.pi / 2)
+            for k in range(FLICKER_SECTIONS)]
+
+
+FLICKER_SEED_FLIP = 1 << 63
+
+
+def noise_density_v_rthz(parameters, frequency):
+    """The model's input noise density on the 10 kOhm scale, as its parameters give it."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.full(frequency.shape, parameters["noise_v_rthz"] ** 2)
+    for k in range(FLICKER_SECTIONS):
+        power = power + parameters[f"flicker{k}_v_rthz"] ** 2 / (1 + (frequency / parameters[f"flicker{k}_hz"]) ** 2)
+    return np.sqrt(power)
+
+
+def stretches(clocks, steps, delay_clocks):
+    """Steps of each stretch between CLK edges from the first rising edge on: high, then low."""
+    high = int(math.floor(delay_clocks * steps + 0.5))
+    return [high, steps - high] * clocks
+
+
+def first_order_scan(decays, drives):
+    """x[n] = decays[n] x[n - 1] + drives[n] from x[-1] = 0, by doubling (all decays below 1)."""
+    decays = np.array(decays, dtype=float)
+    values = np.array(drives, dtype=float)
+    shift = 1
+    while shift < values.size:
+        values[shift:] += decays[shift:] * values[:-shift]
+        decays[shift:] *= decays[:-shift]
+        shift *= 2
+    return values
+
+
+def flicker_current(parameters, seed, clocks, steps=64):
+    """The sections' summed current over each stretch of the first clocks: they start from their
+    stationary spread and move once a stretch, on their own sequence."""
+    lengths = np.array(stretches(clocks, steps, parameters["delay_clocks"]))
+    sigmas = flicker_sigma_a(parameters)
+    active = [k for k in range(FLICKER_SECTIONS) if sigmas[k] > 0]
+    held = np.zeros(lengths.size)
+    if not active:
+        return held
+    draws = noise_samples(seed ^ FLICKER_SEED_FLIP, len(active) * (lengths.size + 1)).reshape(-1, len(active))
+    step_s = 1 / (CLOCK_HZ * steps)
+    for column, k in enumerate(active):
+        decay = np.exp(-2 * math.pi * parameters[f"flicker{k}_hz"] * step_s * lengths)
+        drive = np.sqrt(1 - decay ** 2) * sigmas[k] * draws[1:, column]
+        drive[0] += decay[0] * sigmas[k] * draws[0, column]
+        held += first_order_scan(decay, drive)
+    return held
+
+
+def noise_current(parameters, seed, clocks, steps=64):
+    """The model's input noise current at every step of the first clocks, in its order."""
+    lengths = stretches(clocks, steps, parameters["delay_clocks"])
+    white = noise_sigma_a(parameters, steps)
+    current = white * noise_samples(seed, sum(lengths)) if white > 0 else np.zeros(sum(lengths))
+    return current + np.repeat(flicker_current(parameters, seed, clocks, steps), lengths)
+
+
+# loop gain of one integrator from the parameters
+
+def amplifier_gain(parameters, stage, frequency):
+    """Loaded op-amp of integrator stage (1 or 2): A0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)(1 + s/wp3))."""
+    p = {name: parameters[f"amp{stage}_{name}"] for name in ("gain", "gbw_hz", "zero_hz", "pole2_hz", "pole3_hz")}
+    s = 1j * np.asarray(frequency, dtype=float)
+    return p["gain"] * (1 + s / p["zero_hz"]) / ((1 + s * p["gain"] / p["gbw_hz"]) * (1 + s / p["pole2_hz"])
+                                                  * (1 + s / p["pole3_hz"]))
+
+
+def loop_gain(parameters, stage, frequency):
+    """Loop gain of an integrator broken at its op-amp input: the op-amp times the share of its
+    output that Rz and C pass to the virtual ground, against the input resistor and cp there. The
+    op-amp's inversion is left out, so the phase starts near 0 and PM = 180 + phase."""
+    p = parameters
+    source_ohm = p["termination_ohm"] / 2 + p["r1_ohm"] if stage == 1 else p["r2_ohm"]
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    feedback = 1 / (p[f"rz{stage}_ohm"] + 1 / (s * p[f"c{stage}_f"]))
+    ground = 1 / source_ohm + s * p[f"cp{stage}_f"]
+    return amplifier_gain(parameters, stage, frequency) * feedback / (ground + feedback)
+
+
+def phase_margin(parameters, stage, low_hz=1e5, high_hz=1e11):
+    """(phase margin in degrees, crossover in Hz) of loop_gain; the loop must cross 0 dB once."""
+    frequency = np.logspace(math.log10(low_hz), math.log10(high_hz), 2001)
+    gain = loop_gain(parameters, stage, frequency)
+    magnitude = np.abs(gain)
+    crossings = np.flatnonzero((magnitude[:-1] >= 1) != (magnitude[1:] >= 1))
+    if crossings.size != 1 or magnitude[0] < 1:
+        raise ModelError(f"integrator {stage}'s loop gain crosses 0 dB {crossings.size} times")
+    low, high = frequency[crossings[0]], frequency[crossings[0] + 1]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop_gain(parameters, stage, middle)) >= 1 else (low, middle)
+    crossover = math.sqrt(low * high)
+    phase = np.degrees(np.unwrap(np.angle(np.append(gain[:crossings[0] + 1],
+                                                    loop_gain(parameters, stage, crossover)))))[-1]
+    return 180 + float(phase), crossover

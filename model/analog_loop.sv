@@ -16,6 +16,7 @@ module analog_loop (
     input  longint      settle_clocks,
     input  int          steps,
     input  real         noise_sigma_a,
+    input  real         flicker_sigma_a [5],
     input  logic [63:0] noise_seed,
     input  real         dac_a,
     output real         v2
@@ -29,6 +30,9 @@ module analog_loop (
         .settle_clocks (settle_clocks),
         .steps         (steps),
         .noise_sigma_a (noise_sigma_a),
+        .flicker_sigma_a (flicker_sigma_a),
+        .flicker_hz    (settings.flicker_hz),
+        .step_s        (step_s),
         .noise_seed    (noise_seed)
     );
 
@@ -40,7 +44,9 @@ module analog_loop (
         .cp_f        ('{settings.cp1_f, settings.cp2_f}),
         .amp_gain    ('{settings.amp1_gain, settings.amp2_gain}),
         .amp_gbw_hz  ('{settings.amp1_gbw_hz, settings.amp2_gbw_hz}),
-        .amp_pole_hz ('{settings.amp1_pole_hz, settings.amp2_pole_hz})
+        .amp_zero_hz ('{settings.amp1_zero_hz, settings.amp2_zero_hz}),
+        .amp_pole2_hz ('{settings.amp1_pole2_hz, settings.amp2_pole2_hz}),
+        .amp_pole3_hz ('{settings.amp1_pole3_hz, settings.amp2_pole3_hz})
     );
 
     // steps up to the next edge, with the DAC current as it stood

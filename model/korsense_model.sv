@@ -32,6 +32,7 @@ module korsense_model (
     int          delay_steps;
     real         step_s;
     real         noise_sigma_a;
+    real         flicker_sigma_a [FLICKER_SECTIONS];
     longint      tick_limit;
     int          codes_file;
     int          samples_file;
@@ -65,6 +66,11 @@ module korsense_model (
 
         // input noise per step
         noise_sigma_a = settings.noise_v_rthz / NOISE_SCALE_OHM * $sqrt(CLOCK_HZ * steps / 2.0);
+
+        // a section's spread from its density below the corner, L^2 fc pi / 2
+        for (int k = 0; k < FLICKER_SECTIONS; k++)
+            flicker_sigma_a[k] = settings.flicker_v_rthz[k] / NOISE_SCALE_OHM
+                               * $sqrt(settings.flicker_hz[k] * TWO_PI / 4.0);
         tick_limit = 2 * (settle_clocks + record_points + 2);
 
         codes_file = $fopen(codes_path, "w");
@@ -120,6 +126,7 @@ module korsense_model (
         .settle_clocks     (settle_clocks),
         .steps             (steps),
         .noise_sigma_a     (noise_sigma_a),
+        .flicker_sigma_a   (flicker_sigma_a),
         .noise_seed        (noise_seed),
         .dac_a             (dac_a),
         .v2                (v2)

@@ -1,7 +1,7 @@
 // Both active-RC integrators of the loop filter as per-side half circuits: the input resistor into
 // the virtual ground VG, Rz in series with C from VG to the output, the node capacitance cp at VG,
-// and a loaded op-amp with finite DC gain, GBW and a second pole. The first integrator's output is
-// the second one's source. The analog loop calls prepare once and advance every step. A step is the
+// and a loaded op-amp with finite DC gain, GBW, a zero and two more poles. The first integrator's
+// output is the second one's source. The analog loop calls prepare once and advance every step. A step is the
 // fourth-order exponential Runge-Kutta scheme of Cox and Matthews, which takes each node's own decay
 // exactly.
 
@@ -14,7 +14,9 @@ module loop_filter (
     input real cp_f [2],
     input real amp_gain [2],
     input real amp_gbw_hz [2],
-    input real amp_pole_hz [2]
+    input real amp_zero_hz [2],
+    input real amp_pole2_hz [2],
+    input real amp_pole3_hz [2]
 );
 
     localparam real TWO_PI = 6.283185307179586;
@@ -23,18 +25,22 @@ module loop_filter (
     localparam int VG    = 0;   // virtual ground
     localparam int VC    = 1;   // across C, positive on the Rz side
     localparam int STAGE = 2;   // op-amp first-stage output
-    localparam int LAG   = 3;   // output less STAGE, across the second pole
+    localparam int LAG   = 3;   // STAGE through the second pole, less STAGE
+    localparam int LAG2  = 4;   // STAGE through the second and third poles, less STAGE
 
-    // The second pole and a VG with small cp decay far within a step, where explicit RK4 is
-    // unstable. The output is carried as its lag behind the first stage, so that the pole's node is
-    // driven by that slow stage and not by the pole frequency times it; against the output itself as
-    // the node this is a hundred times more accurate at 2 GHz. The op-amp's own loop stays explicit,
-    // so the top refuses a GBW above 2 / (2 pi step).
+    // The poles and a VG with small cp decay far within a step, where explicit RK4 is unstable.
+    // The pole nodes are carried as their lag behind the first stage, so that they are driven by
+    // that slow stage and not by a pole frequency times it; against the output itself as the node
+    // this is a hundred times more accurate at 2 GHz. The op-amp's own loop stays explicit, so the
+    // top refuses a GBW above 2 / (2 pi step).
+    //
+    // The zero takes no node. With Y2 = STAGE + LAG2 at the third pole's output and Y1 = STAGE + LAG
+    // at its input, Y1 (1 + s/wz) / (1 + s/wp3) = Y2 + (wp3/wz) (Y1 - Y2), which is a weighted sum.
 
     // Every node holds both integrators, [0] the first and [1] the second. The two then go through
     // the same arithmetic side by side, which the compiler turns into paired (SIMD) operations.
     typedef real pair_t [2];
-    typedef pair_t nodes_t [4];
+    typedef pair_t nodes_t [5];
 
     nodes_t node;
     nodes_t step_decay;
@@ -51,7 +57,8 @@ module loop_filter (
     pair_t per_c_f;
     pair_t per_gain;
     pair_t unity_rad_s;
-    pair_t pole_rad_s;
+    pair_t pole3_rad_s;
+    pair_t zero_weight;
 
     // node equations less each node's own decay, which the scheme takes exactly
     function automatic void rest(input nodes_t at, input real sense_v, input real injected_a, output nodes_t rate);
@@ -59,7 +66,7 @@ module loop_filter (
         pair_t source_v;
         pair_t injection_a;
         foreach (out_v[i])
-            out_v[i] = at[STAGE][i] + at[LAG][i];
+            out_v[i] = at[STAGE][i] + at[LAG2][i] + zero_weight[i] * (at[LAG][i] - at[LAG2][i]);
         source_v    = '{sense_v, out_v[0]};
         injection_a = '{injected_a, 0.0};
         foreach (out_v[i]) begin
@@ -68,6 +75,7 @@ module loop_filter (
             rate[VC][i]    = (at[VG][i] - out_v[i]) * zero_siemens[i] * per_c_f[i];
             rate[STAGE][i] = -unity_rad_s[i] * at[VG][i];
             rate[LAG][i]   = unity_rad_s[i] * (at[VG][i] + at[STAGE][i] * per_gain[i]);
+            rate[LAG2][i]  = rate[LAG][i] + pole3_rad_s[i] * at[LAG][i];
         end
     endfunction
 
@@ -106,13 +114,15 @@ module loop_filter (
             per_c_f[i]       = 1.0 / c_f[i];
             per_gain[i]      = 1.0 / amp_gain[i];
             unity_rad_s[i]   = TWO_PI * amp_gbw_hz[i];
-            pole_rad_s[i]    = TWO_PI * amp_pole_hz[i];
+            pole3_rad_s[i]   = TWO_PI * amp_pole3_hz[i];
+            zero_weight[i]   = amp_pole3_hz[i] / amp_zero_hz[i];
 
             // each node's own decay
             decay_rate[VG][i]    = (input_siemens[i] + zero_siemens[i]) * per_cp_f[i];
             decay_rate[VC][i]    = zero_siemens[i] * per_c_f[i];
             decay_rate[STAGE][i] = unity_rad_s[i] * per_gain[i];
-            decay_rate[LAG][i]   = pole_rad_s[i];
+            decay_rate[LAG][i]   = TWO_PI * amp_pole2_hz[i];
+            decay_rate[LAG2][i]  = pole3_rad_s[i];
         end
 
         // weights of the scheme
@@ -169,7 +179,7 @@ module loop_filter (
 
     // second integrator's output
     function automatic real output_v();
-        return node[STAGE][1] + node[LAG][1];
+        return node[STAGE][1] + node[LAG2][1] + zero_weight[1] * (node[LAG][1] - node[LAG2][1]);
     endfunction
 
 endmodule

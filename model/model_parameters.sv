@@ -4,22 +4,27 @@
 
 package model_parameters;
 
-    localparam int COUNT = 33;
+    localparam int COUNT = 47;
 
     localparam string NAMES [COUNT] = '{
         "termination_ohm",
         "r1_ohm", "c1_f", "rz1_ohm",
         "r2_ohm", "c2_f", "rz2_ohm",
         "cp1_f", "cp2_f",
-        "amp1_gain", "amp1_gbw_hz", "amp1_pole_hz",
-        "amp2_gain", "amp2_gbw_hz", "amp2_pole_hz",
+        "amp1_gain", "amp1_gbw_hz", "amp1_zero_hz", "amp1_pole2_hz", "amp1_pole3_hz",
+        "amp2_gain", "amp2_gbw_hz", "amp2_zero_hz", "amp2_pole2_hz", "amp2_pole3_hz",
         "threshold0_v", "threshold1_v", "threshold2_v", "threshold3_v",
         "threshold4_v", "threshold5_v", "threshold6_v", "threshold7_v",
         "unit0_a", "unit1_a", "unit2_a", "unit3_a",
         "unit4_a", "unit5_a", "unit6_a", "unit7_a",
         "noise_v_rthz",
+        "flicker0_v_rthz", "flicker0_hz", "flicker1_v_rthz", "flicker1_hz",
+        "flicker2_v_rthz", "flicker2_hz", "flicker3_v_rthz", "flicker3_hz",
+        "flicker4_v_rthz", "flicker4_hz",
         "delay_clocks"
     };
+
+    localparam int FLICKER_SECTIONS = 5;
 
     typedef struct {
         real termination_ohm;
@@ -33,13 +38,19 @@ package model_parameters;
         real cp2_f;
         real amp1_gain;
         real amp1_gbw_hz;
-        real amp1_pole_hz;
+        real amp1_zero_hz;
+        real amp1_pole2_hz;
+        real amp1_pole3_hz;
         real amp2_gain;
         real amp2_gbw_hz;
-        real amp2_pole_hz;
+        real amp2_zero_hz;
+        real amp2_pole2_hz;
+        real amp2_pole3_hz;
         real threshold_v [8];
         real unit_a [8];
         real noise_v_rthz;
+        real flicker_v_rthz [5];
+        real flicker_hz [5];
         real delay_clocks;
     } parameter_set_t;
 
@@ -127,10 +138,14 @@ package model_parameters;
             "cp2_f":           set.cp2_f = value;
             "amp1_gain":       set.amp1_gain = value;
             "amp1_gbw_hz":     set.amp1_gbw_hz = value;
-            "amp1_pole_hz":    set.amp1_pole_hz = value;
+            "amp1_zero_hz":    set.amp1_zero_hz = value;
+            "amp1_pole2_hz":   set.amp1_pole2_hz = value;
+            "amp1_pole3_hz":   set.amp1_pole3_hz = value;
             "amp2_gain":       set.amp2_gain = value;
             "amp2_gbw_hz":     set.amp2_gbw_hz = value;
-            "amp2_pole_hz":    set.amp2_pole_hz = value;
+            "amp2_zero_hz":    set.amp2_zero_hz = value;
+            "amp2_pole2_hz":   set.amp2_pole2_hz = value;
+            "amp2_pole3_hz":   set.amp2_pole3_hz = value;
             "threshold0_v":    set.threshold_v[0] = value;
             "threshold1_v":    set.threshold_v[1] = value;
             "threshold2_v":    set.threshold_v[2] = value;
@@ -148,6 +163,16 @@ package model_parameters;
             "unit6_a":         set.unit_a[6] = value;
             "unit7_a":         set.unit_a[7] = value;
             "noise_v_rthz":    set.noise_v_rthz = value;
+            "flicker0_v_rthz": set.flicker_v_rthz[0] = value;
+            "flicker1_v_rthz": set.flicker_v_rthz[1] = value;
+            "flicker2_v_rthz": set.flicker_v_rthz[2] = value;
+            "flicker3_v_rthz": set.flicker_v_rthz[3] = value;
+            "flicker4_v_rthz": set.flicker_v_rthz[4] = value;
+            "flicker0_hz":     set.flicker_hz[0] = value;
+            "flicker1_hz":     set.flicker_hz[1] = value;
+            "flicker2_hz":     set.flicker_hz[2] = value;
+            "flicker3_hz":     set.flicker_hz[3] = value;
+            "flicker4_hz":     set.flicker_hz[4] = value;
             "delay_clocks":    set.delay_clocks = value;
             default:           return 1'b0;
         endcase
@@ -214,10 +239,14 @@ package model_parameters;
         require_positive("cp2_f", set.cp2_f);
         require_positive("amp1_gain", set.amp1_gain);
         require_positive("amp1_gbw_hz", set.amp1_gbw_hz);
-        require_positive("amp1_pole_hz", set.amp1_pole_hz);
+        require_positive("amp1_zero_hz", set.amp1_zero_hz);
+        require_positive("amp1_pole2_hz", set.amp1_pole2_hz);
+        require_positive("amp1_pole3_hz", set.amp1_pole3_hz);
         require_positive("amp2_gain", set.amp2_gain);
         require_positive("amp2_gbw_hz", set.amp2_gbw_hz);
-        require_positive("amp2_pole_hz", set.amp2_pole_hz);
+        require_positive("amp2_zero_hz", set.amp2_zero_hz);
+        require_positive("amp2_pole2_hz", set.amp2_pole2_hz);
+        require_positive("amp2_pole3_hz", set.amp2_pole3_hz);
         for (int k = 0; k < 8; k++)
             require_positive($sformatf("unit%0d_a", k), set.unit_a[k]);
         for (int k = 1; k < 8; k++)
@@ -226,6 +255,11 @@ package model_parameters;
                        set.threshold_v[k], set.threshold_v[k - 1]);
         if (set.noise_v_rthz < 0.0)
             $fatal(1, "model: noise_v_rthz must not be negative, got %g", set.noise_v_rthz);
+        for (int k = 0; k < FLICKER_SECTIONS; k++) begin
+            if (set.flicker_v_rthz[k] < 0.0)
+                $fatal(1, "model: flicker%0d_v_rthz must not be negative, got %g", k, set.flicker_v_rthz[k]);
+            require_positive($sformatf("flicker%0d_hz", k), set.flicker_hz[k]);
+        end
         if (!(set.delay_clocks > 0.0 && set.delay_clocks < 1.0))
             $fatal(1, "model: delay_clocks must lie between 0 and 1, got %g", set.delay_clocks);
     endfunction

@@ -8,50 +8,87 @@ from korsense import blocks
 FREQUENCY = np.linspace(0.0, 100e6, 21)
 
 
+FIT_FREQUENCY = np.logspace(6, math.log10(300e6), 51)
+
+
 def two_pole(frequency, dc_gain, first_pole, second_pole):
     s = 1j * frequency
     return dc_gain / ((1 + s / first_pole) * (1 + s / second_pole))
 
 
+def zero_and_poles(frequency, dc_gain, first_pole, zero, second_pole, third_pole):
+    s = 1j * np.asarray(frequency)
+    return dc_gain * (1 + s / zero) / ((1 + s / first_pole) * (1 + s / second_pole) * (1 + s / third_pole))
+
+
 # op-amp fit
 
-def test_second_pole_from_a_known_phase():
-    gain = two_pole(100e6, 2e4, 3e3, 250e6)
-    phase = math.degrees(np.angle(gain))
-    assert blocks.second_pole(phase, 100e6, 3e3) == pytest.approx(250e6, rel=1e-9)
-    # a pole twice as far lags half as much, near enough to tell apart
-    assert blocks.second_pole(math.degrees(np.angle(two_pole(100e6, 2e4, 3e3, 500e6))), 100e6, 3e3) == \
-        pytest.approx(500e6, rel=1e-9)
+# opamp1 as fitted at ff_cold, rounded: the zero below the crossover and two poles near 500 MHz
+OPAMP1 = (12e3, 7.8e3, 90e6, 420e6, 540e6)
 
 
-def test_phase_above_minus_90_gives_no_pole():
-    assert blocks.second_pole(-61.8, 100e6, 3e3) is None
+def test_amplifier_fits_a_known_zero_and_poles_back():
+    fit = blocks.amplifier(FREQUENCY, zero_and_poles(FREQUENCY, *OPAMP1), FIT_FREQUENCY,
+                           zero_and_poles(FIT_FREQUENCY, *OPAMP1))
+    assert fit["gain"] == pytest.approx(12e3, rel=1e-12)
+    assert fit["gbw_hz"] == pytest.approx(12e3 * 7.8e3, rel=1e-3)
+    assert fit["zero_hz"] == pytest.approx(90e6, rel=1e-3)
+    assert (fit["pole2_hz"], fit["pole3_hz"]) == pytest.approx((420e6, 540e6), rel=1e-2)
+    assert fit["error_deg"] < 0.01 and fit["error_db"] < 0.01
 
 
-@pytest.mark.parametrize("phase", [10.0, 170.0, -180.0, math.nan])
-def test_phase_no_two_pole_amplifier_gives_raises(phase):
-    with pytest.raises(blocks.BlockError):
-        blocks.second_pole(phase, 100e6, 3e3)
-
-
-def test_amplifier_known_answer():
-    gain = two_pole(FREQUENCY, 2e4, 3e3, 250e6)
-    fit = blocks.amplifier(FREQUENCY, gain)
-    assert fit["gain"] == pytest.approx(2e4, rel=1e-12)
-    # 5 MHz is far above the first pole and well below the second
+def test_amplifier_fits_two_poles_and_a_zero_back():
+    # one pole past the first: the fit's third pole must stand off far enough to change nothing
+    response = zero_and_poles(FIT_FREQUENCY, 2e4, 3e3, 120e6, 250e6, 1e15)
+    fit = blocks.amplifier(FREQUENCY, two_pole(FREQUENCY, 2e4, 3e3, 250e6), FIT_FREQUENCY, response)
     assert fit["gbw_hz"] == pytest.approx(6e7, rel=1e-3)
-    assert fit["pole_hz"] == pytest.approx(250e6, rel=1e-6)
+    assert fit["error_deg"] < 0.05 and fit["error_db"] < 0.01
+    fitted = blocks.amplifier_response(FIT_FREQUENCY, fit["gain"], fit["gbw_hz"], fit["zero_hz"], fit["pole2_hz"],
+                                       fit["pole3_hz"])
+    assert np.max(np.abs(np.angle(fitted / response, deg=True))) < 0.05
+    # the zero moved by a factor of two is another response, which the same fit reads as such
+    doubled = blocks.amplifier(FREQUENCY, two_pole(FREQUENCY, 2e4, 3e3, 250e6), FIT_FREQUENCY,
+                               zero_and_poles(FIT_FREQUENCY, 2e4, 3e3, 240e6, 250e6, 1e15))
+    assert abs(math.log(doubled["zero_hz"] / doubled["pole2_hz"]) - math.log(fit["zero_hz"] / fit["pole2_hz"])) > 0.3
+
+
+def test_right_half_plane_zero_fits_badly():
+    # the fit has a left-half-plane zero only: a zero of the wrong sign shows as a large error
+    s = 1j * FIT_FREQUENCY
+    response = 1.2e4 * (1 - s / 90e6) / ((1 + s / 7.8e3) * (1 + s / 420e6) * (1 + s / 540e6))
+    fit = blocks.amplifier(FREQUENCY, zero_and_poles(FREQUENCY, *OPAMP1), FIT_FREQUENCY, response)
+    assert fit["error_deg"] > 10
 
 
 def test_amplifier_with_inverted_gain_raises():
     with pytest.raises(blocks.BlockError):
-        blocks.amplifier(FREQUENCY, -two_pole(FREQUENCY, 2e4, 3e3, 250e6))
+        blocks.amplifier(FREQUENCY, -two_pole(FREQUENCY, 2e4, 3e3, 250e6), FIT_FREQUENCY,
+                         zero_and_poles(FIT_FREQUENCY, *OPAMP1))
+    with pytest.raises(blocks.BlockError, match="integrator"):
+        blocks.amplifier(FREQUENCY, two_pole(FREQUENCY, 2e4, 3e3, 250e6), FIT_FREQUENCY,
+                         -zero_and_poles(FIT_FREQUENCY, *OPAMP1))
 
 
 def test_amplifier_without_its_points_raises():
     frequency = np.linspace(1e6, 100e6, 21)
     with pytest.raises(blocks.BlockError, match="0 Hz"):
-        blocks.amplifier(frequency, two_pole(frequency, 2e4, 3e3, 250e6))
+        blocks.amplifier(frequency, two_pole(frequency, 2e4, 3e3, 250e6), FIT_FREQUENCY,
+                         zero_and_poles(FIT_FREQUENCY, *OPAMP1))
+    short = FIT_FREQUENCY[:5]
+    with pytest.raises(blocks.BlockError, match="too few"):
+        blocks.amplifier(FREQUENCY, two_pole(FREQUENCY, 2e4, 3e3, 250e6), short, zero_and_poles(short, *OPAMP1))
+    garbled = zero_and_poles(FIT_FREQUENCY, *OPAMP1)
+    garbled[20] = np.nan
+    with pytest.raises(blocks.BlockError, match="too few"):
+        blocks.amplifier(FREQUENCY, two_pole(FREQUENCY, 2e4, 3e3, 250e6), FIT_FREQUENCY, garbled)
+
+
+def test_phase_at_interpolates_and_stays_in_its_sweep():
+    response = zero_and_poles(FIT_FREQUENCY, *OPAMP1)
+    exact = math.degrees(np.angle(zero_and_poles(57e6, *OPAMP1)))
+    assert blocks.phase_at(FIT_FREQUENCY, response, 57e6) == pytest.approx(exact, abs=0.05)
+    with pytest.raises(blocks.BlockError):
+        blocks.phase_at(FIT_FREQUENCY, response, 1e9)
 
 
 # RC networks
@@ -148,6 +185,46 @@ def test_band_rms_outside_its_spectrum_raises():
         blocks.band_rms(frequency, np.zeros(37), 10.0, 40e3)
 
 
+NOISE_FREQUENCY = np.logspace(0, 6, 61)
+
+
+def test_noise_fit_takes_white_and_sections_back():
+    levels = [900e-9, 300e-9, 120e-9, 50e-9, 40e-9]
+    density = blocks.flicker_density(NOISE_FREQUENCY, 70e-9, levels)
+    white, fitted, error_db = blocks.fit_noise(NOISE_FREQUENCY, density)
+    assert white == pytest.approx(70e-9, rel=1e-3)
+    assert fitted == pytest.approx(levels, rel=1e-2)
+    assert error_db < 0.01
+
+
+def test_noise_fit_follows_flicker_within_a_db():
+    # 1/f in power with a corner near 5 kHz, as the front end's; one section a decade ripples
+    # by a few tenths of a dB about it
+    density = 70e-9 * np.sqrt(1 + 5e3 / NOISE_FREQUENCY)
+    white, levels, error_db = blocks.fit_noise(NOISE_FREQUENCY, density)
+    assert error_db < 1.0
+    band = (NOISE_FREQUENCY >= 100) & (NOISE_FREQUENCY <= 1e6)
+    fitted = blocks.flicker_density(NOISE_FREQUENCY[band], white, levels)
+    assert np.max(np.abs(20 * np.log10(fitted / density[band]))) == pytest.approx(error_db, abs=1e-9)
+    # half the flicker is a different spectrum, 1.6 dB off at 312 Hz
+    _, halved, _ = blocks.fit_noise(NOISE_FREQUENCY, 70e-9 * np.sqrt(1 + 2.5e3 / NOISE_FREQUENCY))
+    assert blocks.flicker_density(312.0, white, halved) < 0.85 * blocks.flicker_density(312.0, white, levels)
+
+
+@pytest.mark.parametrize("case", ["negative", "zero", "short"])
+def test_noise_fit_of_a_bad_spectrum_raises(case):
+    density = 70e-9 * np.sqrt(1 + 5e3 / NOISE_FREQUENCY)
+    frequency = NOISE_FREQUENCY
+    if case == "negative":
+        density[40] = -density[40]
+    elif case == "zero":
+        density[30] = 0.0
+    else:
+        frequency, density = frequency[:22], density[:22]
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_noise(frequency, density)
+
+
 # ngspice output
 
 def test_printed_figures():
@@ -212,7 +289,7 @@ def test_parameter_text_lists_every_name_once():
     text = blocks.parameter_text(full_set(), "test")
     lines = [line for line in text.splitlines() if not line.startswith("#")]
     assert [line.split(" = ")[0] for line in lines] == blocks.PARAMETERS
-    assert "noise_v_rthz = 32\n" in text
+    assert f"noise_v_rthz = {blocks.PARAMETERS.index('noise_v_rthz') + 1}\n" in text
 
 
 @pytest.mark.parametrize("change", ["missing", "unknown", "nan"])
@@ -230,8 +307,10 @@ def test_incomplete_parameter_set_raises(change):
 
 # the whole set, with ngspice replaced by known circuits
 
-AMP1 = (2e4, 3e3, 250e6)
-AMP2 = (1.5e4, 2e3, 400e6)
+# gain, first pole, zero, second and third pole
+AMP1 = (2e4, 3e3, 90e6, 420e6, 540e6)
+AMP2 = (1.5e4, 2e3, 400e6, 180e6, 2e9)
+NOISE_HIGH = [9e-11, 3e-11, 1e-11, 5e-12, 3e-12]
 R1, C1, RZ1 = 37e3, 5e-12, 11.7e3
 R2, C2, RZ2 = 51e3, 2e-12, 86e3
 
@@ -244,8 +323,19 @@ def injection_run(amp, r, c, cp_outside, cp_input):
     inside = 1j * omega * cp_input
     ground = -inside / (outside + inside)
     op_input = ground + 1
-    return {"out": two_pole(FREQUENCY, *amp) * op_input, "in": op_input, "ground": ground,
+    return {"out": zero_and_poles(FREQUENCY, *amp) * op_input, "in": op_input, "ground": ground,
             "through": -inside * op_input}
+
+
+def write_fit(path, names, amp):
+    """The fit sweep of an injection run: the op-amp's input and output, differential."""
+    output, into = names[:2], names[2:]
+    rows = []
+    for frequency, gain in zip(FIT_FREQUENCY, zero_and_poles(FIT_FREQUENCY, *amp)):
+        halves = {output[0]: gain / 2, output[1]: -gain / 2, into[0]: 0.5, into[1]: -0.5}
+        rows.append([frequency] + [part for name in names for part in (halves[name].real, halves[name].imag)])
+    path.write_text(" ".join(["frequency"] + [name for name in names for _ in range(2)]) + "\n"
+                    + "".join(" ".join(f"{x:.12e}" for x in row) + "\n" for row in rows))
 
 
 def write_run(path, names, columns):
@@ -275,6 +365,7 @@ def fake_front_end(folder):
     for name in ("v(iinp)", "v(iinn)", "v(xrc1.zp)", "v(xrc1.zn)"):
         columns[name] = zero
     write_run(folder / "amp1_ac.txt", blocks.AMP1_VECTORS, columns)
+    write_fit(folder / "amp1_fit.txt", blocks.AMP1_VECTORS[:4], AMP1)
 
     second = injection_run(AMP2, R2, C2, 0.02e-12, 0.1e-12)
     columns = {}
@@ -285,10 +376,15 @@ def fake_front_end(folder):
     for name in ("v(v1p)", "v(v1n)", "v(xrc2.zp)", "v(xrc2.zn)"):
         columns[name] = zero
     write_run(folder / "amp2_ac.txt", blocks.AMP2_VECTORS, columns)
+    write_fit(folder / "amp2_fit.txt", blocks.AMP2_VECTORS[:4], AMP2)
 
-    frequency = np.logspace(0, 4.6, 47)
-    (folder / "noise.txt").write_text("frequency inoise_spectrum\n"
-                                      + "".join(f"{f:.8e} 1e-11\n" for f in frequency))
+    # white at mid code, white and flicker at +30 uA
+    frequency = np.logspace(0, 6, 61)
+    (folder / "noise_mid.txt").write_text("frequency inoise_spectrum\n"
+                                          + "".join(f"{f:.8e} 1e-11\n" for f in frequency))
+    high = blocks.flicker_density(frequency, 1e-11, NOISE_HIGH)
+    (folder / "noise_high.txt").write_text("frequency inoise_spectrum\n"
+                                           + "".join(f"{f:.8e} {d:.10e}\n" for f, d in zip(frequency, high)))
     dc = {f"dc_unit{k}": 1.8e-6 + 1e-9 * k for k in range(8)}
     dc.update({f"dc_tap{k}": 0.7 + 0.0625 * k for k in range(8)})
     dc.update({"dc_termination_v": 0.02, "dc_termination_i": 2e-6, "dc_r1_v": 0.1, "dc_r1_i": 0.1 / R1,
@@ -302,23 +398,25 @@ def test_measure_maps_every_figure(tmp_path, monkeypatch):
         return fake_front_end(folder), 1.5
 
     monkeypatch.setattr(blocks, "run", run)
-    values, notes, cpu = blocks.measure({"header": "h", "netlist": "n", "vdd": 1.8}, tmp_path)
+    values, notes, cpu, fits = blocks.measure({"header": "h", "netlist": "n", "vdd": 1.8}, tmp_path)
     assert values["termination_ohm"] == pytest.approx(10e3)
     assert (values["r1_ohm"], values["c1_f"], values["rz1_ohm"]) == pytest.approx((R1, C1, RZ1))
     assert (values["r2_ohm"], values["c2_f"], values["rz2_ohm"]) == pytest.approx((R2, C2, RZ2))
     assert values["cp1_f"] == pytest.approx(0.4e-12, rel=1e-6)
     assert values["cp2_f"] == pytest.approx(0.12e-12, rel=1e-6)
-    assert values["amp1_gain"] == pytest.approx(AMP1[0])
-    assert values["amp1_gbw_hz"] == pytest.approx(AMP1[0] * AMP1[1], rel=1e-3)
-    assert values["amp1_pole_hz"] == pytest.approx(AMP1[2], rel=1e-6)
-    assert values["amp2_gain"] == pytest.approx(AMP2[0])
-    assert values["amp2_gbw_hz"] == pytest.approx(AMP2[0] * AMP2[1], rel=1e-3)
-    assert values["amp2_pole_hz"] == pytest.approx(AMP2[2], rel=1e-6)
+    for name, amp in (("amp1", AMP1), ("amp2", AMP2)):
+        assert values[f"{name}_gain"] == pytest.approx(amp[0])
+        assert values[f"{name}_gbw_hz"] == pytest.approx(amp[0] * amp[1], rel=1e-3)
+        assert values[f"{name}_zero_hz"] == pytest.approx(amp[2], rel=1e-2)
+        assert (values[f"{name}_pole2_hz"], values[f"{name}_pole3_hz"]) == pytest.approx(sorted(amp[3:]), rel=1e-2)
     assert values["threshold7_v"] == pytest.approx(0.4375)
     assert values["threshold3_v"] == pytest.approx(-0.0625)
     assert [values[f"unit{k}_a"] for k in range(8)] == pytest.approx([1.8e-6 + 1e-9 * k for k in range(8)])
-    # 10 pA/rtHz into 10 kOhm, white from 1 Hz to 40 kHz
-    assert values["noise_v_rthz"] == pytest.approx(1e-7 * math.sqrt(39999 / 40000), rel=1e-9)
+    # the +30 uA spectrum has the more noise, and its shape is taken back
+    assert fits["noise"]["code"] == "high"
+    assert values["noise_v_rthz"] == pytest.approx(1e-7, rel=1e-3)
+    assert [values[f"flicker{k}_v_rthz"] for k in range(5)] == pytest.approx([1e4 * x for x in NOISE_HIGH], rel=1e-2)
+    assert [values[f"flicker{k}_hz"] for k in range(5)] == pytest.approx(blocks.FLICKER_HZ)
     assert values["delay_clocks"] == 0.5
     assert cpu == {"front_end": 1.5}
     assert blocks.parameter_text(values, "test").count(" = ") == len(blocks.PARAMETERS)
@@ -352,7 +450,7 @@ def test_measure_takes_the_searched_thresholds(tmp_path, monkeypatch):
         return (fake_front_end(folder), 1.0) if name == "front_end" else (search, 30.0)
 
     monkeypatch.setattr(blocks, "run", run)
-    values, notes, cpu = blocks.measure({"header": "h", "netlist": "n", "vdd": 1.8}, tmp_path, trip_search=True)
+    values, notes, cpu, _ = blocks.measure({"header": "h", "netlist": "n", "vdd": 1.8}, tmp_path, trip_search=True)
     assert values["threshold7_v"] == pytest.approx(0.465 + 0.004)
     assert values["threshold0_v"] == pytest.approx(-0.465 - 0.003)
     assert cpu == {"front_end": 1.0, "trip_search": 30.0}

@@ -29,8 +29,8 @@ def codes_per_ampere(parameters):
 def circuit(parameters):
     p = parameters
     parts = loop.Components(p["r1_ohm"], p["c1_f"], p["rz1_ohm"], p["r2_ohm"], p["c2_f"], p["rz2_ohm"])
-    amp1 = loop.Amplifier(p["amp1_gbw_hz"], p["amp1_pole_hz"], p["amp1_gain"])
-    amp2 = loop.Amplifier(p["amp2_gbw_hz"], p["amp2_pole_hz"], p["amp2_gain"])
+    amp1, amp2 = (loop.Amplifier(p[f"amp{k}_gbw_hz"], p[f"amp{k}_pole2_hz"], p[f"amp{k}_gain"], p[f"amp{k}_zero_hz"],
+                                 p[f"amp{k}_pole3_hz"]) for k in (1, 2))
     return loop.Circuit(parts, amp1, amp2, cp1=p["cp1_f"], cp2=p["cp2_f"],
                         termination_ohm=p["termination_ohm"], unit_a=unit_a(p), step_v=model.LADDER_STEP_V)
 
@@ -65,13 +65,15 @@ def dac_levels(parameters, codes, pointer_lead=1):
 def exact_replay(parameters, levels, offset_codes):
     """Quantizer input of loop.Circuit's exact discretization driven with the DAC levels (from
     reset on) and a DC input."""
-    (first_state, first_input), (second_state, second_input) = circuit(parameters).steps()
-    state = np.zeros(8)
+    network = circuit(parameters)
+    (first_state, first_input), (second_state, second_input) = network.steps()
+    _, v2_row = network.outputs()
+    state = np.zeros(len(v2_row))
     previous = levels[0]
     levels = levels[1:]
     samples = np.empty(len(levels))
     for n, level in enumerate(levels):
-        samples[n] = state[7]
+        samples[n] = v2_row @ state
         state = first_state @ state + first_input[:, 0] * offset_codes + first_input[:, 1] * previous
         state = second_state @ state + second_input[:, 0] * offset_codes + second_input[:, 1] * level
         previous = level
@@ -184,6 +186,10 @@ def test_model_reads_a_good_file_as_written(tmp_path):
 
 @pytest.mark.parametrize("change, steps", [
     ({"threshold4_v": -0.2}, 64),
+    ({"amp1_zero_hz": 0.0}, 64),
+    ({"amp2_pole3_hz": -1e9}, 64),
+    ({"flicker2_v_rthz": -1e-9}, 64),
+    ({"flicker4_hz": 0.0}, 64),
     ({"r1_ohm": -35.85e3}, 64),
     ({"delay_clocks": 0.0}, 64),
     # 64 steps a clock take op-amps up to 208 MHz
@@ -223,13 +229,22 @@ def test_dc_input_gives_the_ideal_mean_code(input_a, tmp_path):
     assert run.codes.mean() == pytest.approx(ideal, abs=0.002)
 
 
+# the op-amps as fitted at ff_cold (signoff sim model_spectrum), rounded: opamp1's zero below its
+# crossover, and opamp2's above
+FITTED_OPAMPS = {
+    "amp1_gain": 12e3, "amp1_gbw_hz": 94.4e6, "amp1_zero_hz": 90.8e6, "amp1_pole2_hz": 475e6, "amp1_pole3_hz": 476e6,
+    "amp2_gain": 13.7e3, "amp2_gbw_hz": 45.8e6, "amp2_zero_hz": 389e6, "amp2_pole2_hz": 175e6, "amp2_pole3_hz": 2.07e9,
+    "cp1_f": 0.38e-12, "cp2_f": 0.124e-12,
+}
+
 # op-amps from the design to the edges of what block runs give, and virtual grounds down to 5 fF
 EXACT_CASES = {
     "design": {},
-    "poles 2 GHz, 5 fF": {"amp1_pole_hz": 2e9, "amp2_pole_hz": 2e9, "cp1_f": 5e-15, "cp2_f": 5e-15},
-    "poles 200 MHz": {"amp1_pole_hz": 200e6, "amp2_pole_hz": 200e6},
-    "100 MHz, poles 2 GHz, 2 pF": {"amp1_gbw_hz": 100e6, "amp2_gbw_hz": 100e6, "amp1_pole_hz": 2e9,
-                                   "amp2_pole_hz": 2e9, "cp1_f": 2e-12, "cp2_f": 2e-12},
+    "poles 2 GHz, 5 fF": {"amp1_pole2_hz": 2e9, "amp2_pole2_hz": 2e9, "cp1_f": 5e-15, "cp2_f": 5e-15},
+    "poles 200 MHz": {"amp1_pole2_hz": 200e6, "amp2_pole2_hz": 200e6},
+    "100 MHz, poles 2 GHz, 2 pF": {"amp1_gbw_hz": 100e6, "amp2_gbw_hz": 100e6, "amp1_pole2_hz": 2e9,
+                                   "amp2_pole2_hz": 2e9, "cp1_f": 2e-12, "cp2_f": 2e-12},
+    "zeros and third poles": FITTED_OPAMPS,
 }
 
 
@@ -266,7 +281,7 @@ def test_dac_takes_the_chips_element_selection(tmp_path):
 # scheme's first half-step guess of it trails the source.
 SINE_CASES = {
     "design": ({}, 0.0005),
-    "poles 2 GHz, 150 fF": ({"amp1_pole_hz": 2e9, "amp2_pole_hz": 2e9, "cp1_f": 150e-15, "cp2_f": 150e-15},
+    "poles 2 GHz, 150 fF": ({"amp1_pole2_hz": 2e9, "amp2_pole2_hz": 2e9, "cp1_f": 150e-15, "cp2_f": 150e-15},
                             0.005),
 }
 
@@ -395,3 +410,157 @@ def test_noise_samples_are_unit_gaussian():
     assert samples.std() == pytest.approx(1.0, abs=0.01)
     assert np.mean(np.abs(samples) < 1.0) == pytest.approx(0.6827, abs=0.005)
     assert not np.array_equal(samples[:100], model.noise_samples(OTHER_NOISE_SEED, 100))
+
+
+# shaped noise
+
+# the fitted +30 uA noise at ff_cold (signoff sim model_spectrum), rounded
+FLICKER = {"noise_v_rthz": 70e-9, "flicker0_v_rthz": 1.06e-6, "flicker1_v_rthz": 339e-9, "flicker2_v_rthz": 126e-9,
+           "flicker3_v_rthz": 55e-9, "flicker4_v_rthz": 48e-9}
+
+
+def test_shaped_noise_has_the_fitted_density():
+    # The sections alone, over 2^20 clocks in 32 records of 312.5 Hz bins: the power in each decade
+    # from 1 kHz to 1 MHz lies within 0.5 dB of the parameters' density, so a level off by a factor
+    # of two (3 dB in power) or a corner off by a decade cannot pass. The estimate scatters by about
+    # 0.2 dB in the lowest decade.
+    parameters = dict(model.design_parameters(), **dict(FLICKER, noise_v_rthz=0.0))
+    held = model.flicker_current(parameters, SHARED_NOISE_SEED, 2 ** 20)
+    rate = 2 * model.CLOCK_HZ
+    length = 2 ** 16
+    window = np.hanning(length)
+    records = held.reshape(-1, length) * window
+    power = np.mean(np.abs(np.fft.rfft(records, axis=1)) ** 2, axis=0) * 2 / (rate * np.sum(window ** 2))
+    frequency = np.fft.rfftfreq(length, 1 / rate)
+    expected = (model.noise_density_v_rthz(parameters, frequency) / model.NOISE_SCALE_OHM) ** 2
+    edges = np.logspace(3, 6, 4)
+    for low, high in zip(edges[:-1], edges[1:]):
+        band = (frequency >= low) & (frequency < high)
+        error_db = 10 * math.log10(np.mean(power[band]) / np.mean(expected[band]))
+        print(f"flicker_error_db_from_{low:.0f}hz = {error_db:.2f}")
+        assert abs(error_db) < 0.5
+
+
+def test_noise_current_adds_white_to_the_held_sections():
+    parameters = dict(model.design_parameters(), **FLICKER)
+    current = model.noise_current(parameters, SHARED_NOISE_SEED, 100)
+    held = model.flicker_current(parameters, SHARED_NOISE_SEED, 100)
+    white = model.noise_samples(SHARED_NOISE_SEED, 6400) * model.noise_sigma_a(parameters, 64)
+    assert np.allclose(current, white + np.repeat(held, 32), rtol=0, atol=1e-18)
+    # the sections run on their own sequence, so the white samples stay the seed's own
+    assert not np.allclose(held, model.flicker_current(parameters, OTHER_NOISE_SEED, 100))
+
+
+def half_clock_replay(parameters, levels, inputs):
+    """Quantizer input of loop.Circuit's exact discretization with the DAC levels and an input held
+    over each half clock (inputs[n] = (first half, second half), in unit currents)."""
+    network = circuit(parameters)
+    (first_state, first_input), (second_state, second_input) = network.steps()
+    _, v2_row = network.outputs()
+    state = np.zeros(len(v2_row))
+    previous = levels[0]
+    samples = np.empty(len(levels) - 1)
+    for n, level in enumerate(levels[1:]):
+        samples[n] = v2_row @ state
+        state = first_state @ state + first_input[:, 0] * inputs[n, 0] + first_input[:, 1] * previous
+        state = second_state @ state + second_input[:, 0] * inputs[n, 1] + second_input[:, 1] * level
+        previous = level
+    return samples / (model.LADDER_STEP_V / 2)
+
+
+def test_model_takes_the_twins_shaped_noise(tmp_path):
+    # The sections are held over each half clock, where loop.Circuit's discretization is exact, so
+    # the model follows the twin's noise within its integration error and not another seed's.
+    parameters = dict(model.design_parameters(), **{name: 1000 * value for name, value in FLICKER.items()})
+    parameters["noise_v_rthz"] = 0.0
+    points = 1500
+    run = model.run(parameters, model.Stimulus(3e-6, record_points=points, settle_clocks=0), tmp_path,
+                    seed=SHARED_NOISE_SEED, quantizer_input=True)
+    levels = dac_levels(parameters, run.codes)
+    scale = codes_per_ampere(parameters)
+    twin = model.flicker_current(parameters, SHARED_NOISE_SEED, points + 1).reshape(-1, 2)
+    replay = half_clock_replay(parameters, levels, (3e-6 + twin) * scale)
+    other = model.flicker_current(parameters, OTHER_NOISE_SEED, points + 1).reshape(-1, 2)
+    elsewhere = half_clock_replay(parameters, levels, (3e-6 + other) * scale)
+    spread = np.std(twin) * scale
+    print(f"twin_replay_error_codes = {np.max(np.abs(quantizer_codes(run) - replay)):.5f}\n"
+          f"noise_spread_codes = {spread:.3f}")
+    assert spread > 0.1
+    assert np.max(np.abs(quantizer_codes(run) - replay)) < 0.005
+    assert np.max(np.abs(quantizer_codes(run) - elsewhere)) > 0.05
+
+
+# loop gain and phase margin
+
+def single_pole_margin(parameters, stage):
+    """Closed form for an op-amp of one pole, GBW wu: L = wu Rs C / (1 + j w (Rs + Rz) C) with cp
+    left out, and the op-amp's DC gain taken as infinite."""
+    p = parameters
+    source = p["termination_ohm"] / 2 + p["r1_ohm"] if stage == 1 else p["r2_ohm"]
+    unity = 2 * math.pi * p[f"amp{stage}_gbw_hz"]
+    tau = (source + p[f"rz{stage}_ohm"]) * p[f"c{stage}_f"]
+    crossover = math.sqrt((unity * source * p[f"c{stage}_f"]) ** 2 - 1) / tau
+    return 180 - math.degrees(math.atan(crossover * tau)), crossover / (2 * math.pi)
+
+
+def one_pole(parameters):
+    """Gain 10^9, the other poles and the zero cancelled far out, cp 1e-20 F."""
+    return dict(parameters, amp1_gain=1e9, amp2_gain=1e9, amp1_pole2_hz=1e13, amp2_pole2_hz=1e13,
+                amp1_zero_hz=1e12, amp1_pole3_hz=1e12, amp2_zero_hz=1e12, amp2_pole3_hz=1e12,
+                cp1_f=1e-20, cp2_f=1e-20)
+
+
+@pytest.mark.parametrize("stage", [1, 2])
+def test_phase_margin_of_a_single_pole_loop(stage):
+    parameters = one_pole(model.design_parameters())
+    margin, crossover = model.phase_margin(parameters, stage)
+    expected_margin, expected_crossover = single_pole_margin(parameters, stage)
+    assert margin == pytest.approx(expected_margin, abs=0.01)
+    assert crossover == pytest.approx(expected_crossover, rel=1e-4)
+
+
+def test_zero_and_poles_move_the_margin_by_their_phase():
+    # At a fixed crossover a pole p takes atan(fc / p) and a zero z gives atan(fc / z) back. A pole
+    # far out keeps the crossover where it was, which the test checks first.
+    parameters = one_pole(model.design_parameters())
+    base, crossover = model.phase_margin(parameters, 1)
+    pole = 40 * crossover
+    lagged, moved = model.phase_margin(dict(parameters, amp1_pole2_hz=pole), 1)
+    assert moved == pytest.approx(crossover, rel=2e-3)
+    assert lagged == pytest.approx(base - math.degrees(math.atan(crossover / pole)), abs=0.05)
+    zero = 2 * crossover
+    led, lead_crossover = model.phase_margin(dict(parameters, amp1_zero_hz=zero, amp1_pole3_hz=20 * zero), 1)
+    # the zero also lifts the gain, so the crossover moves out; the margin follows at the new one
+    expected = (180 + math.degrees(np.angle(model.loop_gain(dict(parameters, amp1_zero_hz=zero,
+                                                                 amp1_pole3_hz=20 * zero), 1, lead_crossover))))
+    assert led == pytest.approx(expected, abs=1e-6)
+    assert led > base + 10
+    doubled, _ = model.phase_margin(dict(parameters, amp1_zero_hz=2 * zero, amp1_pole3_hz=20 * zero), 1)
+    assert base < doubled < led - 3
+
+
+def test_phase_margin_against_the_circuit_loop():
+    # loop.Circuit's own matrices, broken at opamp1's input by a state-space evaluation: the op-amp
+    # driven from outside without its inversion and VG read, at the crossover that phase_margin finds
+    parameters = dict(model.design_parameters(), **FITTED_OPAMPS)
+    margin, crossover = model.phase_margin(parameters, 1)
+    network = circuit(parameters)
+    a, _ = network.matrices()
+    count = len(a)
+    s = 2j * math.pi * crossover
+    opened = a.copy()
+    stage = 2
+    drive = -opened[stage, 0]
+    opened[stage, 0] = 0.0
+    excitation = np.zeros(count)
+    excitation[stage] = drive
+    response = np.linalg.solve(s * np.eye(count) - opened, excitation)
+    loop_gain = response[0]
+    assert abs(loop_gain) == pytest.approx(1.0, rel=1e-3)
+    assert 180 + math.degrees(np.angle(loop_gain)) == pytest.approx(margin, abs=0.05)
+
+
+def test_phase_margin_without_a_crossing_raises():
+    parameters = dict(model.design_parameters(), amp1_gbw_hz=1e3, amp1_gain=1.0)
+    with pytest.raises(model.ModelError):
+        model.phase_margin(parameters, 1)

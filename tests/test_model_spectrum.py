@@ -1,4 +1,5 @@
 """DAC draws of the model spectrum bench."""
+import math
 import sys
 import zlib
 from pathlib import Path
@@ -43,3 +44,36 @@ def test_draw_without_unit_currents_fails():
     del parameters["unit5_a"]
     with pytest.raises(KeyError):
         model_spectrum.drawn_units(parameters, "dac_draw_01")
+
+
+def fake_fits(parameters, noise_error_db=0.3, phase_offset_deg=0.0):
+    """Fits as the block runs give them: each op-amp measured as its parameters say, turned by
+    phase_offset_deg, and a noise spectrum."""
+    frequency = np.logspace(6, math.log10(300e6), 51)
+    fits = {"noise": {"error_db": noise_error_db, "mid_rms_v": 20e-6, "high_rms_v": 24e-6,
+                      "frequency": np.logspace(0, 6, 61), "density": np.full(61, 1e-7)}}
+    for stage in (1, 2):
+        measured = model.amplifier_gain(parameters, stage, frequency) * np.exp(1j * math.radians(phase_offset_deg))
+        fits[f"amp{stage}"] = {"error_db": 0.0, "error_deg": abs(phase_offset_deg), "frequency": frequency,
+                               "measured": measured}
+    return fits
+
+
+def test_fits_within_their_limits_pass(capsys):
+    parameters = model.design_parameters()
+    model_spectrum.check_fits(parameters, fake_fits(parameters, 0.9, 2.5))
+    printed = capsys.readouterr().out
+    assert "noise_fit_error_db = 0.900" in printed
+    assert "amp1_crossover_phase_error_deg = 2.500" in printed
+
+
+@pytest.mark.parametrize("noise_error_db, phase_offset_deg, reason", [
+    (1.2, 0.0, "noise fit"),
+    (0.3, 3.5, "opamp1"),
+    (0.3, -3.5, "opamp1"),
+    (math.nan, 0.0, "noise fit"),
+])
+def test_fits_beyond_their_limits_fail(noise_error_db, phase_offset_deg, reason):
+    parameters = model.design_parameters()
+    with pytest.raises(model_spectrum.BenchError, match=reason):
+        model_spectrum.check_fits(parameters, fake_fits(parameters, noise_error_db, phase_offset_deg))
