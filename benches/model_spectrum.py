@@ -75,6 +75,8 @@ def check_fits(parameters, fits):
         error = abs(fitted - measured)
         print(f"amp{stage}_fit_error_db = {fit['error_db']:.3f}")
         print(f"amp{stage}_fit_error_deg = {fit['error_deg']:.3f}")
+        print(f"amp{stage}_band_error_db = {fit['band_error_db']:.3f}")
+        print(f"amp{stage}_band_error_deg = {fit['band_error_deg']:.3f}")
         print(f"amp{stage}_crossover_mhz = {crossover / 1e6:.2f}")
         print(f"amp{stage}_crossover_phase_error_deg = {error:.3f}")
         if not error <= CROSSOVER_PHASE_LIMIT_DEG:

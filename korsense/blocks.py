@@ -18,6 +18,8 @@ from pathlib import Path
 
 import numpy as np
 
+from korsense import model
+
 ROOT = Path(__file__).resolve().parent.parent
 
 PARAMETERS = (
@@ -55,6 +57,10 @@ FLICKER_HZ = tuple(10 ** (1.5 + k) for k in range(5))
 HIGH_CODE = 6
 HIGH_INPUT_A = 30e-6
 FIT_HZ = (1e6, 300e6)
+# Each fitted frequency stays within these. The sweep says little about a pole or zero ten times
+# beyond its end, and a fit that runs off with a pole and a zero that nearly cancel far out would
+# leave the model a large lead to integrate.
+FIT_LIMITS_HZ = (1e5, 10 * FIT_HZ[1])
 FIT_POINTS_PER_DECADE = 20
 
 FRONT_END_LEVELS = ["integrator1", "integrator2", "dac", "flash"]
@@ -362,9 +368,10 @@ def amplifier_response(frequency, gain, gbw_hz, zero_hz, pole2_hz, pole3_hz):
     return gain * (1 + s / zero_hz) / ((1 + s * gain / gbw_hz) * (1 + s / pole2_hz) * (1 + s / pole3_hz))
 
 
-def levenberg_marquardt(residual, start, iterations=200):
-    """Least squares of residual(x) from start, with a forward-difference Jacobian."""
-    x = np.asarray(start, dtype=float)
+def levenberg_marquardt(residual, start, bounds, iterations=200):
+    """Least squares of residual(x) from start, with a forward-difference Jacobian and every step
+    clipped into bounds (low, high)."""
+    x = np.clip(np.asarray(start, dtype=float), *bounds)
     error = residual(x)
     cost = error @ error
     damping = 1e-3
@@ -377,7 +384,8 @@ def levenberg_marquardt(residual, start, iterations=200):
         normal = jacobian.T @ jacobian
         gradient = jacobian.T @ error
         while True:
-            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            step = np.clip(x + np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient),
+                           *bounds) - x
             trial = residual(x + step)
             trial_cost = trial @ trial
             if trial_cost < cost:
@@ -393,9 +401,15 @@ def levenberg_marquardt(residual, start, iterations=200):
     return x
 
 
-def amplifier(frequency, gain, fit_frequency, fit_gain):
+def amplifier(frequency, gain, fit_frequency, fit_gain, feedback=None):
     """DC gain from the 0 Hz point of one sweep, and GBW, zero and two more poles fitted to the
-    other over FIT_HZ, on the logarithm of the response (nepers and radians alike)."""
+    other over FIT_HZ, on the logarithm of the response (nepers and radians alike).
+
+    With the integrator's feedback factor at the fit frequencies, each point's error is weighted by
+    |T / (1 + T)| of the measured loop gain T, the share by which an error of the op-amp reaches
+    the integrator's output. Far past the crossover the op-amp then counts for little, where a
+    notch of opamp2 near 300 MHz at ff_hot fits no zero and two poles. The errors returned are
+    weighted too."""
     dc = gain[point(frequency, 0.0)]
     if not (dc.real > 0 and abs(dc.imag) <= 1e-6 * dc.real):
         raise BlockError(f"open-loop gain at 0 Hz is {dc}, not a positive number")
@@ -405,13 +419,18 @@ def amplifier(frequency, gain, fit_frequency, fit_gain):
     if band.sum() < 10 or not np.all(np.isfinite(fit_gain[band])) or np.any(fit_gain[band] == 0):
         raise BlockError(f"too few finite AC points over {FIT_HZ[0]:g} to {FIT_HZ[1]:g} Hz")
     fit_frequency, fit_gain = fit_frequency[band], fit_gain[band]
+    if feedback is None:
+        weight = np.ones(fit_frequency.size)
+    else:
+        loop = fit_gain * np.asarray(feedback, dtype=complex)[band]
+        weight = np.abs(loop / (1 + loop))
     # the lowest point lies far above the first pole, where the gain falls at 20 dB a decade
     if not -100 < math.degrees(np.angle(fit_gain[0])) < -80:
         raise BlockError(f"open-loop phase {math.degrees(np.angle(fit_gain[0])):.1f} deg at "
                          f"{fit_frequency[0]:g} Hz is not an integrator's")
 
     def residual(x):
-        error = np.log(amplifier_response(fit_frequency, dc.real, *np.exp(x)) / fit_gain)
+        error = weight * np.log(amplifier_response(fit_frequency, dc.real, *np.exp(x)) / fit_gain)
         return np.concatenate([error.real, error.imag])
 
     # start from the best of a coarse grid, pole2 below pole3
@@ -425,15 +444,18 @@ def amplifier(frequency, gain, fit_frequency, fit_gain):
                 error = residual(x)
                 if best is None or error @ error < best[0]:
                     best = (error @ error, x)
-    x = levenberg_marquardt(residual, best[1])
+    x = levenberg_marquardt(residual, best[1], np.log(FIT_LIMITS_HZ))
     gbw, zero, pole2, pole3 = np.exp(x)
     pole2, pole3 = sorted((pole2, pole3))
     if not all(math.isfinite(value) and value > 0 for value in (gbw, zero, pole2, pole3)):
         raise BlockError(f"op-amp fit gave GBW {gbw}, zero {zero}, poles {pole2} and {pole3}")
-    error = np.log(amplifier_response(fit_frequency, dc.real, gbw, zero, pole2, pole3) / fit_gain)
+    unweighted = np.log(amplifier_response(fit_frequency, dc.real, gbw, zero, pole2, pole3) / fit_gain)
+    error = weight * unweighted
     return {"gain": dc.real, "gbw_hz": gbw, "zero_hz": zero, "pole2_hz": pole2, "pole3_hz": pole3,
             "error_db": float(np.max(np.abs(error.real)) * 20 / math.log(10)),
             "error_deg": float(np.degrees(np.max(np.abs(error.imag)))),
+            "band_error_db": float(np.max(np.abs(unweighted.real)) * 20 / math.log(10)),
+            "band_error_deg": float(np.degrees(np.max(np.abs(unweighted.imag)))),
             "frequency": fit_frequency, "measured": fit_gain}
 
 
@@ -600,23 +622,24 @@ def measure(env, folder, trip_search=False):
     at = point(amp1["frequency"], RC_HZ)
     values["rz1_ohm"], values["c1_f"] = series_rc(1 / amp1["i(vt1gn)"][at], RC_HZ)
     values["rz2_ohm"], values["c2_f"] = series_rc(1 / amp1["i(vt2gn)"][at], RC_HZ)
-
-    # loaded op-amps
-    for name, vectors, swept, out, into in (
-            ("amp1", amp1, amp1_fit, ("v(v1p)", "v(v1n)"), ("v(inp1)", "v(inn1)")),
-            ("amp2", amp2, amp2_fit, ("v(v2p)", "v(v2n)"), ("v(inp2)", "v(inn2)"))):
-        gain = differential(vectors, *out) / differential(vectors, *into)
-        fit = amplifier(vectors["frequency"], gain, swept["frequency"],
-                        differential(swept, *out) / differential(swept, *into))
-        for key in ("gain", "gbw_hz", "zero_hz", "pole2_hz", "pole3_hz"):
-            values[f"{name}_{key}"] = fit[key]
-        fits[name] = fit
     values["cp1_f"] = virtual_ground_capacitance(
         amp1, ("v(vg1p)", "v(vg1n)"), ("v(inp1)", "v(inn1)"), ("v(iinp)", "v(iinn)"),
         ("v(xrc1.zp)", "v(xrc1.zn)"), ("i(vinj1p)", "i(vinj1n)"), values["r1_ohm"], values["c1_f"])
     values["cp2_f"] = virtual_ground_capacitance(
         amp2, ("v(vg2p)", "v(vg2n)"), ("v(inp2)", "v(inn2)"), ("v(v1p)", "v(v1n)"),
         ("v(xrc2.zp)", "v(xrc2.zn)"), ("i(vinj2p)", "i(vinj2n)"), values["r2_ohm"], values["c2_f"])
+
+    # loaded op-amps, weighted by their integrators' loops
+    for name, vectors, swept, out, into in (
+            ("amp1", amp1, amp1_fit, ("v(v1p)", "v(v1n)"), ("v(inp1)", "v(inn1)")),
+            ("amp2", amp2, amp2_fit, ("v(v2p)", "v(v2n)"), ("v(inp2)", "v(inn2)"))):
+        gain = differential(vectors, *out) / differential(vectors, *into)
+        feedback = model.feedback_factor(values, int(name[-1]), swept["frequency"])
+        fit = amplifier(vectors["frequency"], gain, swept["frequency"],
+                        differential(swept, *out) / differential(swept, *into), feedback)
+        for key in ("gain", "gbw_hz", "zero_hz", "pole2_hz", "pole3_hz"):
+            values[f"{name}_{key}"] = fit[key]
+        fits[name] = fit
 
     # DAC units
     for k in range(8):

@@ -325,16 +325,21 @@ def amplifier_gain(parameters, stage, frequency):
                                                   * (1 + s / p["pole3_hz"]))
 
 
-def loop_gain(parameters, stage, frequency):
-    """Loop gain of an integrator broken at its op-amp input: the op-amp times the share of its
-    output that Rz and C pass to the virtual ground, against the input resistor and cp there. The
-    op-amp's inversion is left out, so the phase starts near 0 and PM = 180 + phase."""
+def feedback_factor(parameters, stage, frequency):
+    """Share of the op-amp's output that Rz and C pass to the virtual ground, against the input
+    resistor and cp there."""
     p = parameters
     source_ohm = p["termination_ohm"] / 2 + p["r1_ohm"] if stage == 1 else p["r2_ohm"]
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
     feedback = 1 / (p[f"rz{stage}_ohm"] + 1 / (s * p[f"c{stage}_f"]))
     ground = 1 / source_ohm + s * p[f"cp{stage}_f"]
-    return amplifier_gain(parameters, stage, frequency) * feedback / (ground + feedback)
+    return feedback / (ground + feedback)
+
+
+def loop_gain(parameters, stage, frequency):
+    """Loop gain of an integrator broken at its op-amp input. The op-amp's inversion is left out,
+    so the phase starts near 0 and PM = 180 + phase."""
+    return amplifier_gain(parameters, stage, frequency) * feedback_factor(parameters, stage, frequency)
 
 
 def phase_margin(parameters, stage, low_hz=1e5, high_hz=1e11):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from korsense import blocks
+from korsense import blocks, model
 
 FREQUENCY = np.linspace(0.0, 100e6, 21)
 
@@ -38,14 +38,15 @@ def test_amplifier_fits_a_known_zero_and_poles_back():
 
 
 def test_amplifier_fits_two_poles_and_a_zero_back():
-    # one pole past the first: the fit's third pole must stand off far enough to change nothing
+    # One pole past the first: the fit's third pole stops at its limit of 100 GHz, which costs a
+    # tenth of a degree at most.
     response = zero_and_poles(FIT_FREQUENCY, 2e4, 3e3, 120e6, 250e6, 1e15)
     fit = blocks.amplifier(FREQUENCY, two_pole(FREQUENCY, 2e4, 3e3, 250e6), FIT_FREQUENCY, response)
     assert fit["gbw_hz"] == pytest.approx(6e7, rel=1e-3)
-    assert fit["error_deg"] < 0.05 and fit["error_db"] < 0.01
+    assert fit["error_deg"] < 0.1 and fit["error_db"] < 0.02
     fitted = blocks.amplifier_response(FIT_FREQUENCY, fit["gain"], fit["gbw_hz"], fit["zero_hz"], fit["pole2_hz"],
                                        fit["pole3_hz"])
-    assert np.max(np.abs(np.angle(fitted / response, deg=True))) < 0.05
+    assert np.max(np.abs(np.angle(fitted / response, deg=True))) < 0.1
     # the zero moved by a factor of two is another response, which the same fit reads as such
     doubled = blocks.amplifier(FREQUENCY, two_pole(FREQUENCY, 2e4, 3e3, 250e6), FIT_FREQUENCY,
                                zero_and_poles(FIT_FREQUENCY, 2e4, 3e3, 240e6, 250e6, 1e15))
@@ -454,3 +455,26 @@ def test_measure_takes_the_searched_thresholds(tmp_path, monkeypatch):
     assert values["threshold7_v"] == pytest.approx(0.465 + 0.004)
     assert values["threshold0_v"] == pytest.approx(-0.465 - 0.003)
     assert cpu == {"front_end": 1.0, "trip_search": 30.0}
+
+
+def test_weighted_fit_passes_over_a_notch_far_past_the_crossover():
+    # opamp2 at ff_hot has a notch near 300 MHz that no zero and two poles follow. Weighted by the
+    # integrator's loop, the fit holds the phase near the crossover and leaves the notch.
+    s = 1j * FIT_FREQUENCY
+    notch = (1 + s / (350e6 * 8) + (s / 350e6) ** 2) / (1 + s / 1e9) ** 2
+    response = zero_and_poles(FIT_FREQUENCY, 9e3, 3.3e3, 4e9, 120e6, 2e10) * notch
+    parameters = {"termination_ohm": 10e3, "r1_ohm": 35.85e3, "r2_ohm": 51.25e3, "rz2_ohm": 86.3e3, "c2_f": 2e-12,
+                  "cp2_f": 0.12e-12}
+    feedback = model.feedback_factor(parameters, 2, FIT_FREQUENCY)
+    plain = blocks.amplifier(FREQUENCY, two_pole(FREQUENCY, 9e3, 3.3e3, 120e6), FIT_FREQUENCY, response)
+    weighted = blocks.amplifier(FREQUENCY, two_pole(FREQUENCY, 9e3, 3.3e3, 120e6), FIT_FREQUENCY, response, feedback)
+    near = (FIT_FREQUENCY > 5e6) & (FIT_FREQUENCY < 30e6)
+
+    def phase_error(fit):
+        fitted = blocks.amplifier_response(FIT_FREQUENCY, fit["gain"], fit["gbw_hz"], fit["zero_hz"], fit["pole2_hz"],
+                                           fit["pole3_hz"])
+        return np.max(np.abs(np.angle(fitted / response, deg=True))[near])
+
+    assert weighted["band_error_db"] > 3
+    assert phase_error(weighted) < 0.5
+    assert phase_error(weighted) < phase_error(plain)

@@ -237,6 +237,14 @@ FITTED_OPAMPS = {
     "cp1_f": 0.38e-12, "cp2_f": 0.124e-12,
 }
 
+# ff_hot's op-amps: opamp1 with little gain, and opamp2's zero and third pole pressed against the
+# fit's limit, which leaves a lead past the step rate
+FITTED_FF_HOT = {
+    "amp1_gain": 447.0, "amp1_gbw_hz": 38.6e6, "amp1_zero_hz": 144e6, "amp1_pole2_hz": 449e6, "amp1_pole3_hz": 691e6,
+    "amp2_gain": 8.78e3, "amp2_gbw_hz": 29.4e6, "amp2_zero_hz": 1.81e9, "amp2_pole2_hz": 121e6, "amp2_pole3_hz": 3e9,
+    "cp1_f": 0.40e-12, "cp2_f": 0.12e-12,
+}
+
 # op-amps from the design to the edges of what block runs give, and virtual grounds down to 5 fF
 EXACT_CASES = {
     "design": {},
@@ -245,6 +253,7 @@ EXACT_CASES = {
     "100 MHz, poles 2 GHz, 2 pF": {"amp1_gbw_hz": 100e6, "amp2_gbw_hz": 100e6, "amp1_pole2_hz": 2e9,
                                    "amp2_pole2_hz": 2e9, "cp1_f": 2e-12, "cp2_f": 2e-12},
     "zeros and third poles": FITTED_OPAMPS,
+    "opamp1 at gain 447, opamp2's zero and pole at their limits": FITTED_FF_HOT,
 }
 
 

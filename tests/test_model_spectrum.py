@@ -54,8 +54,8 @@ def fake_fits(parameters, noise_error_db=0.3, phase_offset_deg=0.0):
                       "frequency": np.logspace(0, 6, 61), "density": np.full(61, 1e-7)}}
     for stage in (1, 2):
         measured = model.amplifier_gain(parameters, stage, frequency) * np.exp(1j * math.radians(phase_offset_deg))
-        fits[f"amp{stage}"] = {"error_db": 0.0, "error_deg": abs(phase_offset_deg), "frequency": frequency,
-                               "measured": measured}
+        fits[f"amp{stage}"] = {"error_db": 0.0, "error_deg": abs(phase_offset_deg), "band_error_db": 0.0,
+                               "band_error_deg": abs(phase_offset_deg), "frequency": frequency, "measured": measured}
     return fits
 
 
