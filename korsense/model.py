@@ -177,10 +177,12 @@ def read_samples(path, points):
 
 
 def run(parameters, stimulus, folder, seed=1, steps=64, binary=BINARY, parameter_file=None,
-        quantizer_input=False):
+        quantizer_input=False, select_file=None, waveform_file=None):
     """Write the parameter file into folder, run the model and return its codes and CPU seconds.
 
-    parameter_file, when given, is passed as it is instead of one written from parameters."""
+    parameter_file, when given, is passed as it is instead of one written from parameters.
+    select_file forces the DAC's selection (one hex byte for each falling edge) in place of the
+    flash and the logic, and waveform_file receives both integrators' outputs at every step."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not Path(binary).is_file():
@@ -206,6 +208,11 @@ def run(parameters, stimulus, folder, seed=1, steps=64, binary=BINARY, parameter
     samples_file.unlink(missing_ok=True)
     if quantizer_input:
         arguments.append(f"+quantizer_input={samples_file}")
+    if select_file is not None:
+        arguments.append(f"+select={select_file}")
+    if waveform_file is not None:
+        Path(waveform_file).unlink(missing_ok=True)
+        arguments.append(f"+waveform={waveform_file}")
     # the child's own resource use, whatever else this process runs at the time
     log_file = folder / "model.log"
     with open(log_file, "w") as log:
@@ -221,6 +228,17 @@ def run(parameters, stimulus, folder, seed=1, steps=64, binary=BINARY, parameter
     points = int(stimulus.record_points)
     samples = read_samples(samples_file, points) if quantizer_input else None
     return Run(read_codes(codes_file, points), cpu_s, folder, samples)
+
+
+def read_waveform(path):
+    """Rows of time, differential V1 and differential V2 from the model's waveform file."""
+    try:
+        data = np.loadtxt(path, dtype=float, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read the waveform: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise ModelError(f"{path} is not a waveform of time, V1 and V2")
+    return data
 
 
 GOLDEN_GAMMA = np.uint64(0x9E3779B97F4A7C15)

@@ -18,6 +18,7 @@ module analog_loop (
     input  real         noise_sigma_a,
     input  real         flicker_sigma_a [5],
     input  logic [63:0] noise_seed,
+    input  int          waveform_file,
     input  real         dac_a,
     output real         v2
 );
@@ -50,6 +51,12 @@ module analog_loop (
     );
 
     // steps up to the next edge, with the DAC current as it stood
+    longint steps_done;
+
+    function automatic void restart_waveform();
+        steps_done = 0;
+    endfunction
+
     function automatic void integrate(int count);
         real sense_start_a, sense_middle_a, sense_end_a;
         real sense_v [4];
@@ -64,14 +71,37 @@ module analog_loop (
         filter.check();
     endfunction
 
+    // The same with both outputs written after every step. It is kept apart so that the file
+    // calls stay out of the loop above.
+    function automatic void integrate_recorded(int count);
+        real sense_start_a, sense_middle_a, sense_end_a;
+        real sense_v [4];
+        source.draw_noise(count);
+        for (int step = 0; step < count; step++) begin
+            source.next_step(12'(step), sense_start_a, sense_middle_a, sense_end_a);
+            sense_v = '{sense_start_a, sense_middle_a, sense_middle_a, sense_end_a};
+            foreach (sense_v[k])
+                sense_v[k] *= settings.termination_ohm / 2.0;
+            filter.advance(sense_v, -dac_a);
+            steps_done++;
+            $fdisplay(waveform_file, "%.12e %.12e %.12e", real'(steps_done) * step_s, 2.0 * filter.output_v(1'b0),
+                      2.0 * filter.output_v(1'b1));
+        end
+        filter.check();
+    endfunction
+
     always @(edge tick or negedge rst_n) begin
         if (!rst_n) begin
             source.start();
             filter.prepare(step_s);
+            restart_waveform();
             v2 <= 0.0;
         end else begin
-            integrate(segment_steps);
-            v2 <= filter.output_v();
+            if (waveform_file != 0)
+                integrate_recorded(segment_steps);
+            else
+                integrate(segment_steps);
+            v2 <= filter.output_v(1'b1);
         end
     end
 

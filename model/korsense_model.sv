@@ -36,6 +36,13 @@ module korsense_model (
     longint      tick_limit;
     int          codes_file;
     int          samples_file;
+    int          waveform_file;
+
+    // DAC selection forced from a file, one hex byte for each falling edge, with the flash's
+    // decisions left out of the loop
+    localparam int MAX_FORCED = 4096;
+    logic [7:0]  forced_select [MAX_FORCED];
+    int          forced_count;
 
     initial begin
         string codes_path;
@@ -84,9 +91,48 @@ module korsense_model (
             if (samples_file == 0)
                 $fatal(1, "model: cannot write %s", samples_path);
         end
+        // optional waveform of both integrators' outputs at every step
+        waveform_file = 0;
+        if ($value$plusargs("waveform=%s", samples_path)) begin
+            waveform_file = $fopen(samples_path, "w");
+            if (waveform_file == 0)
+                $fatal(1, "model: cannot write %s", samples_path);
+        end
+
+        forced_count = 0;
+        if ($value$plusargs("select=%s", samples_path))
+            read_selection(samples_path);
         $display("steps_per_clock = %0d", steps);
         $display("delay_clocks_applied = %0.6f", real'(delay_steps) / steps);
     end
+
+    function automatic void read_selection(string path);
+        int file;
+        string line;
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "model: cannot open the selection file %s", path);
+        while ($fgets(line, file) > 0) begin
+            logic [7:0] value;
+            line = trim(line);
+            if (line.len() == 0)
+                continue;
+            if (forced_count == MAX_FORCED)
+                $fatal(1, "model: %s holds more than %0d selections", path, MAX_FORCED);
+            if (line.len() != 2 || $sscanf(line, "%h", value) != 1 || !is_hex(line[0]) || !is_hex(line[1]))
+                $fatal(1, "model: %s line %0d is not a hex byte: %s", path, forced_count + 1, line);
+            forced_select[forced_count] = value;
+            forced_count++;
+        end
+        $fclose(file);
+        if (forced_count == 0)
+            $fatal(1, "model: %s holds no selection", path);
+    endfunction
+
+    function automatic bit is_hex(byte character);
+        return (character >= "0" && character <= "9") || (character >= "a" && character <= "f")
+            || (character >= "A" && character <= "F");
+    endfunction
 
     // CLK and the steps to its next edge; the loop starts at rest on the first rising edge
     logic   clk;
@@ -128,6 +174,7 @@ module korsense_model (
         .noise_sigma_a     (noise_sigma_a),
         .flicker_sigma_a   (flicker_sigma_a),
         .noise_seed        (noise_seed),
+        .waveform_file     (waveform_file),
         .dac_a             (dac_a),
         .v2                (v2)
     );
@@ -137,6 +184,8 @@ module korsense_model (
     logic [11:0] logic_out;
     logic [3:0]  code;
     logic [7:0]  select;
+    logic [7:0]  logic_select;
+    longint      clock_index;
 
     flash_adc flash (
         .clk            (clk),
@@ -151,7 +200,12 @@ module korsense_model (
         .out_bus (logic_out)
     );
 
-    assign {code, select} = logic_out;
+    assign {code, logic_select} = logic_out;
+
+    // Falling edge n takes selection n of the file, and the last one once the file runs out.
+    assign select = forced_count == 0 ? logic_select
+                  : forced_select[clock_index <= 0 ? 0 : clock_index > longint'(forced_count) ? forced_count - 1
+                                                                                               : int'(clock_index - 1)];
 
     current_dac dac (
         .clk     (clk),
@@ -162,7 +216,6 @@ module korsense_model (
     );
 
     // record; on a rising edge CODE still holds the clock before
-    longint clock_index;
     real    sampled_v;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -181,6 +234,8 @@ module korsense_model (
                 $fclose(codes_file);
                 if (samples_file != 0)
                     $fclose(samples_file);
+                if (waveform_file != 0)
+                    $fclose(waveform_file);
                 $finish;
             end
         end

@@ -177,9 +177,9 @@ module loop_filter (
                        node[k][i]);
     endfunction
 
-    // second integrator's output
-    function automatic real output_v();
-        return node[STAGE][1] + node[LAG2][1] + zero_weight[1] * (node[LAG][1] - node[LAG2][1]);
+    // output of integrator i, per side
+    function automatic real output_v(bit i);
+        return node[STAGE][i] + node[LAG2][i] + zero_weight[i] * (node[LAG][i] - node[LAG2][i]);
     endfunction
 
 endmodule
