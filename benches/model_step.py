@@ -128,14 +128,19 @@ def transistor_step(env, folder):
     output that the p input's virtual ground drives, which is V1N, since the RC network crosses
     over; its V2 is V2P."""
     output, cpu = blocks.run(folder, "step", deck(env, folder))
-    header, data = blocks.read_table(folder / "step_waves.txt")
-    expected = ["time"] + SAVE.split()
-    if header != expected or data.shape[1] != len(expected) or not np.all(np.isfinite(data)):
-        raise BenchError(f"step_waves.txt holds {header}, expected {expected}")
+    data = read_transient(folder)
     time = data[:, 0] - FIRST_EDGE_S
     if time[-1] < step_time() + WINDOW_CLOCKS * PERIOD:
         raise BenchError(f"the transient ends at {time[-1] * 1e9:.1f} ns, before the window")
     return time, data[:, 2] - data[:, 1], data[:, 3] - data[:, 4], cpu
+
+
+def read_transient(folder):
+    header, data = blocks.read_table(Path(folder) / "step_waves.txt")
+    expected = ["time"] + SAVE.split()
+    if header != expected or data.shape[1] != len(expected) or not np.all(np.isfinite(data)):
+        raise BenchError(f"step_waves.txt holds {header}, expected {expected}")
+    return data
 
 
 def model_step(parameters, folder):
@@ -200,7 +205,7 @@ def main():
     print(f"step_error_pct = {max(errors):.3f}")
     print(f"blocks_cpu_s = {sum(block_cpu.values()):.1f}")
     print(f"transistor_cpu_s = {transistor_cpu:.1f}")
-    print(f"model_cpu_s = {model_cpu:.2f}")
+    print(f"model_cpu_s = {model_cpu:.3f}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {(after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime):.1f}")
 

@@ -477,12 +477,15 @@ The model benches and the logic flow took the CPU over the budget again.
 Real-number model
 -----------------
 
-The model (doc/model.rst) runs the spectra, and its parameters come from block runs at the same
-corner (korsense/blocks.py). One ngspice run holds the op-amp loop benches' front end with both
-op-amps behind injection sources, and beside it the termination and both RC networks on their own.
-It gives the resistors and capacitors, both loaded op-amps, the virtual-ground capacitances, the
-eight unit currents of the extracted array, the ladder taps and the mid-code noise in about 13 s of
-CPU. The flash's trip-point search (the flash_thresholds deck without mismatch) adds about 30 s.
+The model runs the spectra, and its parameters come from block runs at the same corner
+(korsense/blocks.py). One ngspice run holds the op-amp loop benches' front end with both op-amps
+behind injection sources, and beside it the termination and both RC networks on their own. It
+gives the resistors and capacitors, both loaded op-amps with their zero and two further poles, the
+virtual-ground capacitances, the eight unit currents of the extracted array, the ladder taps and
+the input noise spectrum at mid code and at +30 uA in 16 to 20 s of CPU. The flash's trip-point
+search (the flash_thresholds deck without mismatch) adds about 10 s, and model_spectrum runs the
+opamp1_loop deck as well (6 to 9 s) for the transistors' phase margin. The document Real-number
+model describes the op-amp fit, the shaped noise and the step comparison.
 
 The model's SFDR missed at the slow corners.
   With 3.3 codes at 50 uA the worst of thirty records was 87.7 dB at tt, 84.6 dB at ss_cold, 84.2
@@ -524,13 +527,54 @@ ngspice's own band integral of the noise read 2.5 % high.
   integrate a 10-point-a-decade spectrum themselves, piecewise as power laws, which holds within
   0.1 % of the dense grid. The noise bench's row figure is ngspice's and errs on the high side.
 
-The model's noise is the mid-code density.
-  The block deck takes the input noise at mid code and spreads it white over the band. At the code
-  of +30 uA the noise bench reads about 23 % more (24.0 against 19.6 uV at ss_hot), because the
-  DAC reference's noise cancels only at mid code. A -6 dBFS tone spends most of its time within
-  1.7 codes of mid scale, so the mid-code figure is the model's choice, and it reads somewhat low
-  for the tone's peaks. With the noise raised by 23 % the model read 85.2 dB worst at ff_cold and
-  86.2 dB at ss_hot (attempt 2's parameters, the same draws).
+The model's noise was the mid-code density, white.
+  The block deck took the input noise at mid code and spread it white over the band, 103 nV/Hz^0.5
+  at ff_cold where .noise reads 279 nV/Hz^0.5 at 312 Hz and 193 at 781 Hz, so the flicker noise
+  that sets the worst records' largest "spur" was missing. The noise is now shaped as the .noise
+  spectrum of the worse of mid code and +30 uA (white plus five first-order sections), fitted
+  within 0.27 to 0.44 dB from 100 Hz to 1 MHz. The code of +30 uA is the worse at every corner.
+
+The model's first-integrator margin was 43 to 55 deg against the transistors' 65 to 72.
+  opamp1's Miller zero holds its phase above -90 deg at 100 MHz, so the two-pole fit from one phase
+  point fell back to a 1 GHz second pole at every corner, and the model had no zero. The op-amps
+  are now fitted with a zero and two more poles over 1 to 300 MHz, and the model's margin lies
+  within 0.03 to 0.56 deg of opamp1_loop's pm_deg at the five corners (signoff sim
+  signoff/korsense.toml model_spectrum --corner tt,ss_cold,ss_hot,ff_cold,ff_hot, model against
+  schematic).
+
+The op-amp fit ran off at ff_hot and the model diverged.
+  The first run of the fitted model at the five corners (the same command, commit 8220df1) stopped
+  at ff_hot with integrator 2's nodes at NaN. opamp2 there has a notch near 300 MHz, 36 dB down,
+  which no zero and two poles follow, and the unweighted fit sent its third pole to 1.7e45 Hz
+  against a zero at 700 MHz. The fit is now weighted by |T / (1 + T)| of the integrator's loop and
+  holds every frequency between 100 kHz and 3 GHz. opamp2's phase error at int2's crossover is then
+  0.06 deg at ff_hot, while the unweighted error over the band stays at 11 dB and 47 deg, all of it
+  past 150 MHz. opamp1 at ff_hot has a DC gain of only 447 (its CMFB, see Crossed corners), which
+  the model takes as it is.
+
+The model's SFDR misses at ff_cold and ff_hot with the shaped noise.
+  With the shaped noise and the fitted op-amps the worst of thirty records is 85.23 dB at tt,
+  87.10 dB at ss_cold, 86.04 dB at ss_hot, 84.40 dB at ff_cold and 83.41 dB at ff_hot (model, the
+  same command, commit 4841fa7). The worst SNDR is 73.27 dB at ff_cold. At tt, ss_hot, ff_cold and
+  ff_hot the worst record's largest three-bin sum is the flicker noise at 313 to 625 Hz (bins 2
+  to 4), not a tone of the DAC mismatch, as the design review found at ff_cold. The model was not
+  adjusted. The miss is the front end's flicker noise at +30 uA against the DAC's unit mismatch
+  under one-element shifting, and it stands in the pending list until the front end's noise
+  drops.
+
+The step bench's first transient ramped both integrators away before the step.
+  The DAC was named xdacstep while its latch-hold resistors went to xdac's nodes, which did not
+  exist, so the master latches came up at random in the operating point and the first falling
+  edge switched four units the wrong way (signoff sim signoff/korsense.toml model_step --corner
+  tt). The instance is xdac again. The model's V1 is the output that the p side's virtual ground
+  drives, V1N, because the RC network crosses over, so the bench compares it with V1N - V1P.
+
+The DAC switches 0.7 to 0.8 ns later than the model's half clock.
+  The model takes the DAC's edge exactly at the falling clock edge (delay_clocks = 0.5, a design
+  value), while the latches, the NOR drivers and the switches add 0.7 ns at tt and 0.8 ns at
+  ss_cold (model_step's step_dac_delay_ns). Unaligned, that alone gives 5.6 % and 10.2 % of V1's
+  excursion, so model_step lines the delay up before it compares the waves. The excess loop delay
+  of the model is therefore about 0.008 clocks short, which is not taken into the model yet.
 
 Crossed corners
 ---------------

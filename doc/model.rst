@@ -19,7 +19,7 @@ korsense_model          model/korsense_model.sv            top: reads the parame
                                                            the DAC and the record
 analog_loop             model/analog_loop.sv               integrates the loop filter up to each CLK edge
 loop_filter             model/loop_filter.sv               both integrators per side: node equations, step
-sense_source            model/sense_source.sv              DC, sine and noise current for each step
+sense_source            model/sense_source.sv              DC, sine and shaped noise current for each step
 gaussian_noise          model/gaussian_noise.sv            seeded Gaussian samples
 flash_adc               model/flash_adc.sv                 eight comparators, deciding on the rising edge
 current_dac             model/current_dac.sv               eight units, SEL latched on the falling edge
@@ -49,18 +49,74 @@ The chip's pointer steps on the rising edge that brings the new decision, so the
 starts decision n is n + 1 (mod 8), one ahead of loop.Pointer in korsense/loop.py. A comparison
 with loop.simulate_circuit and unequal units must shift the unit errors by one element.
 
+Op-amps
+-------
+
+Each loaded op-amp is modelled as
+
+    A(s) = A0 (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2) (1 + s/wp3))
+
+with wp1 = 2 pi GBW / A0. The parameter file carries A0, GBW, the zero and the two further poles
+(amp1_gain, amp1_gbw_hz, amp1_zero_hz, amp1_pole2_hz, amp1_pole3_hz, and the same for amp2). The
+block runs take A0 from the 0 Hz point of the injection run and fit the rest to a second sweep
+from 1 to 300 MHz at 20 points a decade. The fit works on the logarithm of the ratio of fitted to
+measured gain, so a neper of magnitude and a radian of phase weigh alike, and it starts a
+Levenberg-Marquardt search from the best point of a coarse grid.
+
+Each point's error is weighted by |T / (1 + T)|, where T is the measured op-amp times the
+integrator's own feedback factor (Rz and C against the input resistor and cp). This is the share by
+which an error of the op-amp reaches the integrator's output, about 1 up to the loop's crossover
+and falling past it. Unweighted, the fit of opamp2 at ff_hot chased a notch near 300 MHz, 36 dB
+down, and ran its third pole off to 1e45 Hz. Every fitted frequency is also held between 100 kHz
+and 3 GHz, ten times the end of the sweep, because the sweep says nothing reliable beyond that
+and a zero and a pole that nearly cancel far out leave the model a lead it integrates poorly.
+
+opamp1's Miller zero (Rz about 2.6 kOhm) sits at 47 to 144 MHz, below or near the first
+integrator's crossover, and its two further poles come out at 300 to 700 MHz, often as a pair.
+Two poles and no zero cannot hold its phase above -90 degrees at 100 MHz, which is why the former
+fit fell back to a 1 GHz pole and gave margins 10 to 20 degrees below the transistors'.
+
+model_spectrum prints each fit's largest weighted error over the band (amp1_fit_error_db and
+_deg), the unweighted one (amp1_band_error_db and _deg) and the phase error at the integrator's
+loop crossover (amp1_crossover_phase_error_deg). A fit whose phase misses the measured phase there
+by more than 3 degrees fails the bench. The model's first-integrator phase margin is computed from
+its own parameters (korsense.model.phase_margin: the fitted op-amp times the feedback factor, 0 dB
+crossing by bisection) and printed beside the opamp1_loop deck's pm_deg, which the bench runs at
+the same corner. The row model_pm_agreement bounds their difference at 3 degrees, the most the
+op-amp fit is allowed to miss at the crossover.
+
+Results of ``signoff sim signoff/korsense.toml model_spectrum --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
+(model, with parameters from schematic block runs and the extracted DAC array):
+
+========  ==========  ==========  ==========  ===============  ===============  ===============
+Corner    Model PM    Bench PM    Difference  Crossover phase  Noise fit        Crossover
+          (deg)       (deg)       (deg)       error (deg)      error (dB)       (MHz)
+========  ==========  ==========  ==========  ===============  ===============  ===============
+tt        68.80       68.95       0.15        0.20             0.35             47.3
+ss_cold   71.29       71.84       0.55        0.23             0.35             57.1
+ss_hot    72.24       72.27       0.03        0.25             0.44             38.5
+ff_cold   64.13       64.63       0.50        0.14             0.27             57.4
+ff_hot    69.96       69.41       0.56        0.12             0.35             25.8
+========  ==========  ==========  ==========  ===============  ===============  ===============
+
 Integration
 -----------
 
-Each integrator has four nodes: VG, the voltage across C, the op-amp's first-stage output and the
-output's lag behind that stage across the second pole. A step is the fourth-order exponential
-Runge-Kutta scheme of Cox and Matthews, in which each node's own decay is taken exactly, so the
-node equations are written without it. The second pole (up to several GHz) and VG with a small cp
-decay far within a step, and explicit RK4 at 64 steps a clock is unstable for them. Carrying the
-output as its lag keeps the second pole's node driven by the slow first stage, which made the
-scheme a hundred times more accurate at a 2 GHz pole than with the output itself as the node. The
-op-amp's own loop is left explicit, so the model refuses to run when 2 pi GBW times the step
-exceeds 2 (208 MHz at 64 steps a clock), and a node beyond 1 kV at a CLK edge stops the run.
+Each integrator has five nodes: VG, the voltage across C, the op-amp's first-stage output, and two
+lags, the first stage taken through the second pole and through the second and third poles, each
+less the first stage. A step is the fourth-order exponential Runge-Kutta scheme of Cox and
+Matthews, in which each node's own decay is taken exactly, so the node equations are written
+without it. The poles (up to several GHz) and VG with a small cp decay far within a step, and
+explicit RK4 at 64 steps a clock is unstable for them. Carrying the pole nodes as lags keeps them
+driven by the slow first stage, which made the scheme a hundred times more accurate at a 2 GHz
+pole than with the output itself as the node. The op-amp's own loop is left explicit, so the model
+refuses to run when 2 pi GBW times the step exceeds 2 (208 MHz at 64 steps a clock), and a node
+beyond 1 kV at a CLK edge stops the run.
+
+The zero needs no node. With Y1 the stage through the second pole and Y2 through the third as well,
+Y1 (1 + s/wz) / (1 + s/wp3) = Y2 + (wp3/wz) (Y1 - Y2), so the output is a weighted sum of the
+nodes. A zero equal to the third pole cancels it and leaves the former two-pole op-amp, which is
+how korsense.model.design_parameters keeps the loop design's op-amps.
 
 The second integrator takes the first one's output at the same four points of the step. Every node
 holds both integrators side by side (node[VG][0] is the first integrator's VG), so the two go
@@ -69,21 +125,89 @@ through the same arithmetic, which the compiler turns into paired (SIMD) operati
 The error of the flash input against loop.Circuit's exact discretization, along the model's own
 codes, stays below 0.005 codes at 64 steps and 0.001 codes at 256 over the corners the tests
 cover (design op-amps; 2 GHz poles with 5 fF; 200 MHz poles; 100 MHz GBW with 2 GHz poles and
-2 pF). With the design values it is 3e-5 codes. A moving input costs more with a small cp, because
-VG then settles within a step and the scheme's first guess of it at mid-step trails the source.
-For a 30 uA sine with 2 GHz poles, 64 and 256 steps differ by at most 0.003 codes with 150 fF and
-0.02 codes with 20 fF, while the code histories agree; with the design values the difference is
-1e-4 codes.
+2 pF; the fitted op-amps of ff_cold and of ff_hot, whose opamp1 has a gain of 447). With the
+design values it is 3e-5 codes, and with the fitted op-amps 4e-4 codes. loop.Circuit carries the
+zero and the third pole the same way. A moving input costs more with a small cp, because VG then
+settles within a step and the scheme's first guess of it at mid-step trails the source. For a
+30 uA sine with 2 GHz poles, 64 and 256 steps differ by at most 0.003 codes with 150 fF and 0.02
+codes with 20 fF, while the code histories agree; with the design values the difference is 1e-4
+codes.
 
 Noise
 -----
 
-The input noise is a current of density noise_v_rthz / 10 kOhm added to the sense current, held
-over each step at a Gaussian sample of sigma = density sqrt(f_step / 2). A SplitMix64 sequence
-seeded from the command line feeds a Box-Muller transform. korsense.model.noise_samples gives the
-same samples in Python, which lets a test hand one noise realization to both the model and
-korsense/loop.py. The samples for the steps up to the next CLK edge are drawn before those steps
-are integrated, so that the generator's library calls stay out of the integration loop.
+The input noise is a current added to the sense current, on the specification's scale of 10 kOhm
+(a density of 1 V/Hz^0.5 there is 100 uA/Hz^0.5). It is white plus five first-order sections,
+whose summed density is
+
+    S(f) = W^2 + sum over k of L_k^2 / (1 + (f / f_k)^2)
+
+with the corners f_k at 31.6 Hz, 316 Hz, 3.16 kHz, 31.6 kHz and 316 kHz, one a decade
+(noise_v_rthz is W, flicker0_v_rthz to flicker4_v_rthz and flicker0_hz to flicker4_hz are L_k and
+f_k). The block runs take the input noise spectrum of .noise from 1 Hz to 1 MHz at mid code and
+at the code of +30 uA (units 4 and 5 on, the DC servos balancing the integrators, as in the noise
+bench), choose the one with the larger rms over the band, and fit W and L_k to it from 100 Hz to
+1 MHz. The fit is a non-negative least-squares fit of the relative error in power, reweighted
+towards its largest errors until it is close to minimax. model_spectrum prints its largest error
+(noise_fit_error_db), which is 0.27 to 0.44 dB over the corners, and fails on more than 1 dB. It
+also prints the densities of .noise and of the model at 312.5 Hz, 781 Hz, 3.1 kHz, 10 kHz and
+100 kHz. The code of +30 uA is the worse at every corner (19.5 to 27.4 uV against 16.3 to
+23.3 uV at mid code).
+
+The white part is held over each step at a Gaussian sample of sigma = W / 10 kOhm sqrt(f_step / 2).
+Each section is a first-order (Ornstein-Uhlenbeck) process of spread L_k / 10 kOhm sqrt(pi f_k / 2),
+which moves once a stretch between CLK edges, exactly as such a process moves over that time, and
+is held over the stretch. Its corner lies far below the stretch rate, so the hold changes its
+density by under 0.2 dB up to 1 MHz. The sections start from their stationary spread, so the record
+needs no settling for them. A SplitMix64 sequence seeded from the command line feeds a Box-Muller
+transform for the white samples. The sections draw from a second sequence, whose seed is the run's
+with its top bit set, so the white samples are the same with or without them.
+
+korsense.model.noise_current gives the model's noise current at every step in Python, and
+flicker_current the sections' held sum for each stretch. A test hands the twin's sections to
+loop.Circuit's exact discretization, where a current held over each half clock is exact, and the
+model's flash input follows it within 1e-5 codes. All the samples for the steps up to the next CLK
+edge are drawn before those steps are integrated, so that the generators' library calls stay out
+of the integration loop.
+
+With the noise shaped, the largest three-bin "spur" of the worst record at tt, ss_hot, ff_cold and
+ff_hot is the flicker noise at 313 to 625 Hz, in bins 2 to 4. See the design notes for the SFDR.
+
+Step comparison
+---------------
+
+The model_step bench compares the model's dynamics with the transistors' directly. The flash is
+held and the DAC's selection is forced: units 0 to 3 on, and unit 4 as well for one clock from
+the third falling edge. On transistors the front end (termination, both integrators, the DAC with
+its latches clocked, the flash with its clock low, the bias bank and the block benches' DC servos)
+runs a transient of about 560 ns from its operating point. The model takes the same selection from
+a file (+select) and writes both integrators' outputs at every step (+waveform). Both outputs are
+compared over three clocks from the step, each from its value at the edge, and the bench prints
+the largest difference in percent of the transistors' largest excursion (step_v1_error_pct,
+step_v2_error_pct, and their larger, step_error_pct).
+
+The transistors' DAC switches later than the model's, which takes exactly half a clock. The bench
+finds that delay as the shift of the transistors' V1 that fits the model's best, prints it
+(step_dac_delay_ns, 0.7 ns at tt) and compares the waves with it lined up. Unaligned, the delay
+alone gives 5.6 % on V1 at tt, which would hide everything else.
+
+The row model_step_agreement holds step_error_pct at 2 %. At tt the lined-up errors are 0.82 % on
+V1 and 0.81 % on V2. The bound is set so that each of these changes of the tt model fails it,
+with the errors they gave on V1 and V2 (model against the same transient):
+
+=========================================  ==========  =========  =========
+Change of the model                        Model PM    V1 error   V2 error
+=========================================  ==========  =========  =========
+none (as fitted)                           68.8 deg    0.82 %     0.81 %
+opamp1 as the former fit (1 GHz, no zero)  48.4 deg    6.4 %      1.4 %
+opamp1's zero twice as high                55.5 deg    3.7 %      1.1 %
+opamp1's GBW halved                        77.6 deg    7.3 %      2.3 %
+cp1 doubled                                55.2 deg    4.5 %      1.3 %
+C1 5 % high                                68.7 deg    3.4 %      4.3 %
+Rz1 10 % high                              67.4 deg    4.0 %      3.2 %
+Rz2 10 % high                              68.8 deg    0.8 %      4.9 %
+opamp2's GBW halved                        68.8 deg    0.8 %      10.4 %
+=========================================  ==========  =========  =========
 
 Running it
 ----------
@@ -102,9 +226,13 @@ plusarg                meaning
 +steps_per_clock=      integration steps a clock, 64 to 4096
 +codes=FILE            output: one code a line
 +quantizer_input=FILE  optional: differential V2 at every recorded decision, V
++waveform=FILE         optional: time, differential V1 and V2 after every step
++select=FILE           optional: the DAC's selection for each falling edge, one hex byte a
+                       line (the last holds once the file ends); the flash and the logic
+                       then no longer reach the DAC
 =====================  ================================================================
 
-Every plusarg but the last is required. A failure exits with status 1 and a line starting with
+Every plusarg but the last four is required. A failure exits with status 1 and a line starting with
 ``model:``. In Python::
 
     from korsense import model

@@ -573,3 +573,52 @@ def test_phase_margin_without_a_crossing_raises():
     parameters = dict(model.design_parameters(), amp1_gbw_hz=1e3, amp1_gain=1.0)
     with pytest.raises(model.ModelError):
         model.phase_margin(parameters, 1)
+
+
+# forced DAC selection and the waveform
+
+def test_forced_step_gives_the_charge_of_one_unit(tmp_path):
+    # Unit 4 joins units 0 to 3 from falling edge 2 for one clock: each side's current moves by
+    # one unit, so V1 moves by 2 I_u T / C1 differential (70.3 mV) and holds, near-ideal op-amps.
+    # The step starts on the falling edge, half a clock after the rising one.
+    parameters = model.ideal_parameters()
+    select = tmp_path / "select.txt"
+    select.write_text("0f\n0f\n1f\n0f\n")
+    waveform = tmp_path / "waveform.txt"
+    run = model.run(parameters, model.Stimulus(record_points=6, settle_clocks=0), tmp_path, select_file=select,
+                    waveform_file=waveform)
+    data = model.read_waveform(waveform)
+    time, v1 = data[:, 0], data[:, 1]
+    period = 1 / model.CLOCK_HZ
+    step = 2.5 * period
+    plateau = 2 * 1.8e-6 * period / 5e-12
+    assert run.codes.size == 6
+    assert abs(np.interp(step - 2e-9, time, v1)) < 1e-4
+    assert np.interp(step + 2e-9, time, v1) > 0.01
+    assert np.interp(step + period + 20e-9, time, v1) == pytest.approx(plateau, rel=0.005)
+    assert np.interp(step + 2 * period, time, v1) == pytest.approx(plateau, rel=0.005)
+    # V2 then falls at V1 / (R2 C2), less about 1 % that opamp2's 200 MHz keep at its virtual ground
+    v2 = data[:, 2]
+    slope = (np.interp(step + 2.5 * period, time, v2) - np.interp(step + 1.5 * period, time, v2)) / period
+    assert slope == pytest.approx(-np.interp(step + 2 * period, time, v1) / (51.25e3 * 2e-12), rel=0.02)
+
+
+@pytest.mark.parametrize("text", ["0f\n1g\n", "0f\n123\n", "\n", "0f\n0x1f\n"])
+def test_model_rejects_a_bad_selection(text, tmp_path):
+    select = tmp_path / "select.txt"
+    select.write_text(text)
+    with pytest.raises(model.ModelError, match="model exited with 1: model: "):
+        model.run(model.design_parameters(), model.Stimulus(record_points=4, settle_clocks=0), tmp_path,
+                  select_file=select)
+
+
+def test_waveform_reader_rejects_a_bad_file(tmp_path):
+    path = tmp_path / "waveform.txt"
+    path.write_text("1e-9 0.1 0.2\n2e-9 0.1\n")
+    with pytest.raises(model.ModelError):
+        model.read_waveform(path)
+    path.write_text("2e-9 0.1 0.2\n1e-9 0.1 0.2\n")
+    with pytest.raises(model.ModelError):
+        model.read_waveform(path)
+    with pytest.raises(model.ModelError):
+        model.read_waveform(tmp_path / "missing.txt")
