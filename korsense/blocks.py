@@ -369,9 +369,10 @@ def amplifier_response(frequency, gain, gbw_hz, zero_hz, pole2_hz, pole3_hz):
 
 
 def levenberg_marquardt(residual, start, bounds, iterations=200):
-    """Least squares of residual(x) from start, with a forward-difference Jacobian and every step
-    clipped into bounds (low, high)."""
-    x = np.clip(np.asarray(start, dtype=float), *bounds)
+    """Least squares of residual(x) from start, with a forward-difference Jacobian, within bounds
+    (low, high). A value held at a bound that the gradient pushes further out sits out the step."""
+    low, high = bounds
+    x = np.clip(np.asarray(start, dtype=float), low, high)
     error = residual(x)
     cost = error @ error
     damping = 1e-3
@@ -381,11 +382,13 @@ def levenberg_marquardt(residual, start, bounds, iterations=200):
             shifted = x.copy()
             shifted[k] += 1e-7
             jacobian[:, k] = (residual(shifted) - error) / 1e-7
-        normal = jacobian.T @ jacobian
         gradient = jacobian.T @ error
+        free = ~(((x <= low) & (gradient > 0)) | ((x >= high) & (gradient < 0)))
+        normal = jacobian[:, free].T @ jacobian[:, free]
         while True:
-            step = np.clip(x + np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient),
-                           *bounds) - x
+            step = np.zeros_like(x)
+            step[free] = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient[free])
+            step = np.clip(x + step, low, high) - x
             trial = residual(x + step)
             trial_cost = trial @ trial
             if trial_cost < cost:
@@ -435,7 +438,7 @@ def amplifier(frequency, gain, fit_frequency, fit_gain, feedback=None):
 
     # start from the best of a coarse grid, pole2 below pole3
     gbw = abs(fit_gain[0]) * fit_frequency[0]
-    grid = np.log(np.logspace(7, 10.5, 15))
+    grid = np.linspace(math.log(1e7), math.log(FIT_LIMITS_HZ[1]), 15)
     best = None
     for zero in grid:
         for pole2 in grid:

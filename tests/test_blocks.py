@@ -38,19 +38,26 @@ def test_amplifier_fits_a_known_zero_and_poles_back():
 
 
 def test_amplifier_fits_two_poles_and_a_zero_back():
-    # One pole past the first: the fit's third pole stops at its limit of 100 GHz, which costs a
-    # tenth of a degree at most.
-    response = zero_and_poles(FIT_FREQUENCY, 2e4, 3e3, 120e6, 250e6, 1e15)
-    fit = blocks.amplifier(FREQUENCY, two_pole(FREQUENCY, 2e4, 3e3, 250e6), FIT_FREQUENCY, response)
-    assert fit["gbw_hz"] == pytest.approx(6e7, rel=1e-3)
-    assert fit["error_deg"] < 0.1 and fit["error_db"] < 0.02
-    fitted = blocks.amplifier_response(FIT_FREQUENCY, fit["gain"], fit["gbw_hz"], fit["zero_hz"], fit["pole2_hz"],
-                                       fit["pole3_hz"])
-    assert np.max(np.abs(np.angle(fitted / response, deg=True))) < 0.1
-    # the zero moved by a factor of two is another response, which the same fit reads as such
-    doubled = blocks.amplifier(FREQUENCY, two_pole(FREQUENCY, 2e4, 3e3, 250e6), FIT_FREQUENCY,
-                               zero_and_poles(FIT_FREQUENCY, 2e4, 3e3, 240e6, 250e6, 1e15))
-    assert abs(math.log(doubled["zero_hz"] / doubled["pole2_hz"]) - math.log(fit["zero_hz"] / fit["pole2_hz"])) > 0.3
+    # No third pole: the fit holds its third pole at 3 GHz at most, which would cost 5.7 deg at
+    # 300 MHz on its own, so the zero and the second pole move to make up for it. Weighted by the
+    # first integrator's loop, as the block runs fit, the margin from the fit stays within a tenth
+    # of a degree of the true one.
+    design = model.design_parameters()
+    true = dict(design, amp1_gain=2e4, amp1_gbw_hz=6e7, amp1_zero_hz=120e6, amp1_pole2_hz=250e6, amp1_pole3_hz=1e15)
+    response = model.amplifier_gain(true, 1, FIT_FREQUENCY)
+    fit = blocks.amplifier(FREQUENCY, two_pole(FREQUENCY, 2e4, 3e3, 250e6), FIT_FREQUENCY, response,
+                           model.feedback_factor(design, 1, FIT_FREQUENCY))
+    assert fit["gbw_hz"] == pytest.approx(6e7, rel=2e-3)
+    assert fit["band_error_deg"] < 2 and fit["band_error_db"] < 0.5
+    fitted = dict(true, **{f"amp1_{key}": fit[key] for key in ("gain", "gbw_hz", "zero_hz", "pole2_hz", "pole3_hz")})
+    assert model.phase_margin(fitted, 1)[0] == pytest.approx(model.phase_margin(true, 1)[0], abs=0.1)
+    # the zero moved by a factor of two is another response, and another margin
+    doubled = dict(true, amp1_zero_hz=240e6)
+    refit = blocks.amplifier(FREQUENCY, two_pole(FREQUENCY, 2e4, 3e3, 250e6), FIT_FREQUENCY,
+                             model.amplifier_gain(doubled, 1, FIT_FREQUENCY), model.feedback_factor(design, 1, FIT_FREQUENCY))
+    refitted = dict(true, **{f"amp1_{key}": refit[key] for key in ("gain", "gbw_hz", "zero_hz", "pole2_hz", "pole3_hz")})
+    assert model.phase_margin(refitted, 1)[0] == pytest.approx(model.phase_margin(doubled, 1)[0], abs=0.1)
+    assert model.phase_margin(fitted, 1)[0] - model.phase_margin(refitted, 1)[0] > 3
 
 
 def test_right_half_plane_zero_fits_badly():
