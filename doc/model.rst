@@ -249,9 +249,14 @@ Cost
 
 On this machine a record of 65536 clocks after 512 settling clocks takes 0.40 to 0.56 s of CPU at
 64 steps a clock, depending on the load of other jobs (0.87 to 1.2 s before the loop filter was
-vectorized). The noise generator's share is about a third, and without noise a record takes 0.29 s.
-At 256 steps a record takes 1.5 to 1.7 s. A clean build takes about 19 s of CPU (make model), and
-tests/test_model.py about 10 s.
+vectorized). With the third pole's node and the shaped noise, a record took 0.56 s with the noise,
+0.52 s with white noise only and 0.31 s without noise, measured side by side under the same load,
+so the sections cost under a tenth of a record. At 256 steps a record takes 1.5 to 1.7 s. A clean
+build takes about 19 s of CPU (make model), and tests/test_model.py about 10 s.
+
+model_spectrum prints its CPU (cpu_s): 43.5 to 48.9 s a corner, of which the block runs with the
+trip-point search take 23 to 27 s, the opamp1_loop deck 6 to 9 s and the thirty records the rest.
+model_step takes 52 to 56 s a corner, most of it the front-end transient (41 to 42 s).
 
 Notes
 -----

@@ -255,13 +255,27 @@ def trip_search_deck(env):
 {bench}"""
 
 
+# start of the opamp1_loop deck's common-mode part
+COMMON_MODE_MARK = "* common-mode loop"
+
+
 def opamp1_loop_deck(env):
+    """The opamp1_loop deck up to its common-mode loop. Only pm_deg is wanted here, and the
+    common-mode part's measures fail where that loop never crosses 0 dB, as at ff_hot with a DAC
+    unit off its current, which would stop the block runs for a figure they do not use."""
+    lines = (ROOT / "benches" / "opamp1_loop.sp").read_text().splitlines()
+    marks = [index for index, line in enumerate(lines) if line.strip().lower().startswith(COMMON_MODE_MARK)]
+    if len(marks) != 1:
+        raise BlockError(f"the opamp1_loop deck has {len(marks)} lines starting '{COMMON_MODE_MARK}', not one")
     # the deck's first line is its title
-    bench = (ROOT / "benches" / "opamp1_loop.sp").read_text().split("\n", 1)[1]
+    bench = "\n".join(lines[1:marks[0]])
     return f"""* korsense-adc block parameters: first integrator's loop on transistors
 .include {env['header']}
 .include {env['netlist']}
-{bench}"""
+{bench}
+.endc
+.end
+"""
 
 
 # ngspice

@@ -485,3 +485,48 @@ def test_weighted_fit_passes_over_a_notch_far_past_the_crossover():
     assert weighted["band_error_db"] > 3
     assert phase_error(weighted) < 0.5
     assert phase_error(weighted) < phase_error(plain)
+
+
+def test_measure_without_the_noise_at_30ua_raises(tmp_path, monkeypatch):
+    def run(folder, name, text):
+        output = fake_front_end(folder)
+        (folder / "noise_high.txt").unlink()
+        return output, 1.0
+
+    monkeypatch.setattr(blocks, "run", run)
+    with pytest.raises(blocks.BlockError, match="noise_high"):
+        blocks.measure({"header": "h", "netlist": "n", "vdd": 1.8}, tmp_path)
+
+
+def test_measure_with_a_garbled_fit_sweep_raises(tmp_path, monkeypatch):
+    def run(folder, name, text):
+        output = fake_front_end(folder)
+        lines = (folder / "amp1_fit.txt").read_text().splitlines()
+        lines[7] = lines[7].replace("e", "x", 1)
+        (folder / "amp1_fit.txt").write_text("\n".join(lines) + "\n")
+        return output, 1.0
+
+    monkeypatch.setattr(blocks, "run", run)
+    with pytest.raises(blocks.BlockError, match="amp1_fit"):
+        blocks.measure({"header": "h", "netlist": "n", "vdd": 1.8}, tmp_path)
+
+
+@pytest.mark.parametrize("output, figure", [
+    ("pm_deg = 64.6\nloop_crossover_mhz = 55.9\n", 64.6),
+    ("loop crossing not unique or phase not lagging, no pm_deg\nloop_crossover_mhz = 55.9\n", None),
+    ("pm_deg = 64.6\n", None),
+])
+def test_transistor_phase_margin_reads_the_loop_deck(output, figure, tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "run", lambda folder, name, text: (output, 5.0))
+    if figure is None:
+        with pytest.raises(blocks.BlockError):
+            blocks.transistor_phase_margin({"header": "h", "netlist": "n"}, tmp_path)
+    else:
+        assert blocks.transistor_phase_margin({"header": "h", "netlist": "n"}, tmp_path) == (64.6, 55.9e6, 5.0)
+
+
+def test_loop_deck_stops_before_the_common_mode_loop():
+    text = blocks.opamp1_loop_deck({"header": "h.spice", "netlist": "n.spice"})
+    assert "pm_deg" in text and "cmfc" not in text
+    assert text.rstrip().endswith(".endc\n.end")
+    assert text.count(".control") == 1
