@@ -562,6 +562,34 @@ The model's SFDR misses at ff_cold and ff_hot with the shaped noise.
   under one-element shifting, and it stands in the pending list until the front end's noise
   drops.
 
+The planted wide DAC unit moves the model's SFDR below 85 dB, and unbalances the loop deck.
+  With unit 3 drawn 2 % wide the worst record reads 82.33 dB at tt, 82.71 dB at ss_cold,
+  82.50 dB at ss_hot, 82.16 dB at ff_cold and 81.80 dB at ff_hot (signoff sim
+  signoff/korsense.toml model_spectrum at the five corners on a patched copy of commits 516f09b
+  and fd67efb). Without the fault the model already misses at ff_cold and ff_hot (above), so the
+  fault is shown only at tt, ss_cold and ss_hot, where model_sfdr holds without it. The opamp1_loop
+  deck, which the bench now runs for the transistors' margin, has no DC path round the integrator,
+  so the wide unit's 36 nA drives opamp1 off its operating point there, and it reads 80.6 to
+  87.4 deg at tt, ss_cold, ss_hot and ff_cold against 64.6 to 71.8 without the fault.
+  model_pm_agreement then fails at those corners under the fault as well. At ff_hot the deck's common-mode loop never crossed 0 dB under the
+  fault, and its failed measures stopped the first of these runs. The bench now runs the deck
+  only up to its common-mode loop, whose figures it does not use.
+
+The DC transfer still agrees with the new parameter set.
+  With the fitted op-amps and the shaped noise the model's mean codes lie within 0.22 % FS of the
+  transistors' at -40, +5 and +30 uA (model_agreement; signoff sim signoff/korsense.toml
+  dc_transfer --corner tt at commit fd67efb, model against schematic with the extracted array).
+  The transistor runs took 0.474 to 0.499 CPU-s a clock there, the unit of the CPU budget below.
+
+The model benches cost about a tenth more clocks, and model_step is new.
+  In whole-modulator clocks at 0.484 CPU-s each (the median of that dc_transfer run),
+  model_spectrum takes 102 to 114 clocks a corner (49.2 to 55.0 s, 527 clocks for the five
+  corners), against 74 clocks at ff_cold before the changes (35.6 s, the same machine earlier in
+  the day). The planted wide unit reruns it at the five corners for another 574 clocks (277.9 s),
+  and model_step adds 527 clocks (255.3 s) at the five corners. Most of the new cost is ngspice:
+  the opamp1_loop deck (5.5 to 8 s), the second noise run and the fit sweeps in the block deck,
+  and model_step's transient (39 to 42 s).
+
 The step bench's first transient ramped both integrators away before the step.
   The DAC was named xdacstep while its latch-hold resistors went to xdac's nodes, which did not
   exist, so the master latches came up at random in the operating point and the first falling

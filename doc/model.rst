@@ -71,8 +71,8 @@ down, and ran its third pole off to 1e45 Hz. Every fitted frequency is also held
 and 3 GHz, ten times the end of the sweep, because the sweep says nothing reliable beyond that
 and a zero and a pole that nearly cancel far out leave the model a lead it integrates poorly.
 
-opamp1's Miller zero (Rz about 2.6 kOhm) sits at 47 to 144 MHz, below or near the first
-integrator's crossover, and its two further poles come out at 300 to 700 MHz, often as a pair.
+opamp1's Miller zero (Rz about 2.6 kOhm) sits at 49 to 144 MHz over the corners, near the first
+integrator's crossover, and its two further poles come out at 320 to 690 MHz, mostly as a pair.
 Two poles and no zero cannot hold its phase above -90 degrees at 100 MHz, which is why the former
 fit fell back to a 1 GHz pole and gave margins 10 to 20 degrees below the transistors'.
 
@@ -85,8 +85,9 @@ crossing by bisection) and printed beside the opamp1_loop deck's pm_deg, which t
 the same corner. The row model_pm_agreement bounds their difference at 3 degrees, the most the
 op-amp fit is allowed to miss at the crossover.
 
-Results of ``signoff sim signoff/korsense.toml model_spectrum --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
-(model, with parameters from schematic block runs and the extracted DAC array):
+Results of ``signoff sim signoff/korsense.toml model_spectrum model_step --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot`` at commit fd67efb (model, with parameters from schematic block
+runs and the extracted DAC array, against the opamp1_loop deck on the schematic):
 
 ========  ==========  ==========  ==========  ===============  ===============  ===============
 Corner    Model PM    Bench PM    Difference  Crossover phase  Noise fit        Crossover
@@ -171,7 +172,8 @@ edge are drawn before those steps are integrated, so that the generators' librar
 of the integration loop.
 
 With the noise shaped, the largest three-bin "spur" of the worst record at tt, ss_hot, ff_cold and
-ff_hot is the flicker noise at 313 to 625 Hz, in bins 2 to 4. See the design notes for the SFDR.
+ff_hot is the flicker noise at 313 to 625 Hz, in bins 2 to 4. The design notes (Real-number
+model) give the SFDR at each corner.
 
 Step comparison
 ---------------
@@ -191,9 +193,22 @@ finds that delay as the shift of the transistors' V1 that fits the model's best,
 (step_dac_delay_ns, 0.7 ns at tt) and compares the waves with it lined up. Unaligned, the delay
 alone gives 5.6 % on V1 at tt, which would hide everything else.
 
-The row model_step_agreement holds step_error_pct at 2 %. At tt the lined-up errors are 0.82 % on
-V1 and 0.81 % on V2. The bound is set so that each of these changes of the tt model fails it,
-with the errors they gave on V1 and V2 (model against the same transient):
+Results of the same run as the margin table above (model against the schematic front end):
+
+========  ==========  ===========  =========  =========
+Corner    DAC delay   V1 error,    V1 error   V2 error
+          (ns)        unaligned
+========  ==========  ===========  =========  =========
+tt        0.70        5.59 %       0.82 %     0.81 %
+ss_cold   0.80        10.16 %      1.52 %     1.26 %
+ss_hot    0.80        6.98 %       1.08 %     1.31 %
+ff_cold   0.60        4.88 %       0.52 %     0.53 %
+ff_hot    0.70        2.80 %       0.53 %     0.59 %
+========  ==========  ===========  =========  =========
+
+The row model_step_agreement holds step_error_pct at 2 %, which leaves 0.5 % over the worst corner
+(ss_cold). The bound is set so that each of these changes of the tt model fails it, with the
+errors they gave on V1 and V2 against the same transient (tt):
 
 =========================================  ==========  =========  =========
 Change of the model                        Model PM    V1 error   V2 error
@@ -254,9 +269,10 @@ vectorized). With the third pole's node and the shaped noise, a record took 0.56
 so the sections cost under a tenth of a record. At 256 steps a record takes 1.5 to 1.7 s. A clean
 build takes about 19 s of CPU (make model), and tests/test_model.py about 10 s.
 
-model_spectrum prints its CPU (cpu_s): 43.5 to 48.9 s a corner, of which the block runs with the
-trip-point search take 23 to 27 s, the opamp1_loop deck 6 to 9 s and the thirty records the rest.
-model_step takes 52 to 56 s a corner, most of it the front-end transient (41 to 42 s).
+model_spectrum prints its CPU (cpu_s): 49.2 to 55.0 s a corner in the run of the tables above, of
+which the block runs with the trip-point search take 27 to 31 s, the opamp1_loop deck 5.5 to 8 s
+and the thirty records the rest (35.6 s at ff_cold before the changes, on a less loaded machine).
+model_step takes 48.8 to 55.4 s a corner, most of it the front-end transient (39 to 42 s).
 
 Notes
 -----

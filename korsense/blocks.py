@@ -425,8 +425,8 @@ def amplifier(frequency, gain, fit_frequency, fit_gain, feedback=None):
     With the integrator's feedback factor at the fit frequencies, each point's error is weighted by
     |T / (1 + T)| of the measured loop gain T, the share by which an error of the op-amp reaches
     the integrator's output. Far past the crossover the op-amp then counts for little, where a
-    notch of opamp2 near 300 MHz at ff_hot fits no zero and two poles. The errors returned are
-    weighted too."""
+    notch of opamp2 near 300 MHz at ff_hot fits no zero and two poles. error_db and error_deg are
+    the largest weighted errors, band_error_db and band_error_deg the largest plain ones."""
     dc = gain[point(frequency, 0.0)]
     if not (dc.real > 0 and abs(dc.imag) <= 1e-6 * dc.real):
         raise BlockError(f"open-loop gain at 0 Hz is {dc}, not a positive number")
