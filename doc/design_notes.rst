@@ -555,7 +555,7 @@ The op-amp fit ran off at ff_hot and the model diverged.
 The model's SFDR misses at ff_cold and ff_hot with the shaped noise.
   With the shaped noise and the fitted op-amps the worst of thirty records is 85.23 dB at tt,
   87.10 dB at ss_cold, 86.04 dB at ss_hot, 84.40 dB at ff_cold and 83.41 dB at ff_hot (model, the
-  same command, commit 4841fa7). The worst SNDR is 73.27 dB at ff_cold. At tt, ss_hot, ff_cold and
+  same command, the same figures at commits 4841fa7 and fd67efb). The worst SNDR is 73.27 dB at ff_cold. At tt, ss_hot, ff_cold and
   ff_hot the worst record's largest three-bin sum is the flicker noise at 313 to 625 Hz (bins 2
   to 4), not a tone of the DAC mismatch, as the design review found at ff_cold. The model was not
   adjusted. The miss is the front end's flicker noise at +30 uA against the DAC's unit mismatch
@@ -581,7 +581,7 @@ The DC transfer still agrees with the new parameter set.
   dc_transfer --corner tt at commit fd67efb, model against schematic with the extracted array).
   The transistor runs took 0.474 to 0.499 CPU-s a clock there, the unit of the CPU budget below.
 
-The model benches cost about a tenth more clocks, and model_step is new.
+model_spectrum costs about half as much again, and model_step is new.
   In whole-modulator clocks at 0.484 CPU-s each (the median of that dc_transfer run),
   model_spectrum takes 102 to 114 clocks a corner (49.2 to 55.0 s, 527 clocks for the five
   corners), against 74 clocks at ff_cold before the changes (35.6 s, the same machine earlier in
