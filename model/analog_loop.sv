@@ -16,7 +16,9 @@ module analog_loop (
     input  longint      settle_clocks,
     input  int          steps,
     input  real         noise_sigma_a,
+    input  real         flicker_sigma_a [5],
     input  logic [63:0] noise_seed,
+    input  int          waveform_file,
     input  real         dac_a,
     output real         v2
 );
@@ -29,6 +31,9 @@ module analog_loop (
         .settle_clocks (settle_clocks),
         .steps         (steps),
         .noise_sigma_a (noise_sigma_a),
+        .flicker_sigma_a (flicker_sigma_a),
+        .flicker_hz    (settings.flicker_hz),
+        .step_s        (step_s),
         .noise_seed    (noise_seed)
     );
 
@@ -40,10 +45,18 @@ module analog_loop (
         .cp_f        ('{settings.cp1_f, settings.cp2_f}),
         .amp_gain    ('{settings.amp1_gain, settings.amp2_gain}),
         .amp_gbw_hz  ('{settings.amp1_gbw_hz, settings.amp2_gbw_hz}),
-        .amp_pole_hz ('{settings.amp1_pole_hz, settings.amp2_pole_hz})
+        .amp_zero_hz ('{settings.amp1_zero_hz, settings.amp2_zero_hz}),
+        .amp_pole2_hz ('{settings.amp1_pole2_hz, settings.amp2_pole2_hz}),
+        .amp_pole3_hz ('{settings.amp1_pole3_hz, settings.amp2_pole3_hz})
     );
 
     // steps up to the next edge, with the DAC current as it stood
+    longint steps_done;
+
+    function automatic void restart_waveform();
+        steps_done = 0;
+    endfunction
+
     function automatic void integrate(int count);
         real sense_start_a, sense_middle_a, sense_end_a;
         real sense_v [4];
@@ -58,14 +71,37 @@ module analog_loop (
         filter.check();
     endfunction
 
+    // The same with both outputs written after every step. It is kept apart so that the file
+    // calls stay out of the loop above.
+    function automatic void integrate_recorded(int count);
+        real sense_start_a, sense_middle_a, sense_end_a;
+        real sense_v [4];
+        source.draw_noise(count);
+        for (int step = 0; step < count; step++) begin
+            source.next_step(12'(step), sense_start_a, sense_middle_a, sense_end_a);
+            sense_v = '{sense_start_a, sense_middle_a, sense_middle_a, sense_end_a};
+            foreach (sense_v[k])
+                sense_v[k] *= settings.termination_ohm / 2.0;
+            filter.advance(sense_v, -dac_a);
+            steps_done++;
+            $fdisplay(waveform_file, "%.12e %.12e %.12e", real'(steps_done) * step_s, 2.0 * filter.output_v(1'b0),
+                      2.0 * filter.output_v(1'b1));
+        end
+        filter.check();
+    endfunction
+
     always @(edge tick or negedge rst_n) begin
         if (!rst_n) begin
             source.start();
             filter.prepare(step_s);
+            restart_waveform();
             v2 <= 0.0;
         end else begin
-            integrate(segment_steps);
-            v2 <= filter.output_v();
+            if (waveform_file != 0)
+                integrate_recorded(segment_steps);
+            else
+                integrate(segment_steps);
+            v2 <= filter.output_v(1'b1);
         end
     end
 
