@@ -79,10 +79,16 @@ let sink_error_pct = 100 * (sinkp / (4 * mean) - 1)
 let sink_mismatch_pct = 100 * (sinkp / sinkn - 1)
 let gate_v = v(gate)
 
+* headroom of the gate-line sink and the cascode-line sink, the tightest devices of the bank
+let dac_reference_margin_v = v(gate) - v(xbias.sourcedac) - @m.xbias.xndac.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode_reference_margin_v = v(cas) - v(xbias.sourcecas) - @m.xbias.xncas.msky130_fd_pr__nfet_01v8[vdsat]
+
 echo "unit_deviation_pct = $&unit_deviation_pct"
 echo "unit_current_ua = $&unit_current_ua"
 echo "sink_error_pct = $&sink_error_pct"
 echo "sink_mismatch_pct = $&sink_mismatch_pct"
 echo "gate_v = $&gate_v"
+echo "dac_reference_margin_v = $&dac_reference_margin_v"
+echo "cascode_reference_margin_v = $&cascode_reference_margin_v"
 .endc
 .end

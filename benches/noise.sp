@@ -35,10 +35,13 @@ xservo2 v2p v2n xintegrator2.vg2p xintegrator2.vg2n dc_servo transconductance=10
 set num_threads=1
 
 * Input current noise over the band, referred to volts on the specification's scale (10 kOhm,
-* 0.5 V at 50 uA), at mid code and then at +30 uA with the DAC at code 6
+* 0.5 V at 50 uA), at mid code and then at +30 uA with the DAC at code 6. Every figure is an
+* estimate from .noise, because ngspice has no periodic noise analysis.
 op
 let vg1_cm = (v(vg1p) + v(vg1n)) / 2
 echo "vg1_cm_v = $&vg1_cm"
+let dac_reference_margin_v = v(dacg) - v(xbias.sourcedac) - @m.xbias.xndac.msky130_fd_pr__nfet_01v8[vdsat]
+echo "dac_reference_margin_v = $&dac_reference_margin_v"
 noise v(v1p, v1n) iin dec 40 1 40k
 * density on the 10 kOhm scale for the datasheet's plot
 setplot noise1
@@ -48,9 +51,14 @@ setplot noise2
 let mid = 1e6 * inoise_total * 10e3
 echo "input_noise_mid_uv = $&mid"
 set mid_uv = "$&mid"
-noise v(v1p, v1n) iin lin 1 10k 10k
-let spot = 1e9 * inoise_spectrum * 10e3
+noise v(v1p, v1n) iin lin 2 300 10k
+setplot previous
+let spot_mid = 1e9 * inoise_spectrum * 10e3
+let spot = spot_mid[1]
+let spot_low = spot_mid[0]
 echo "density_mid_nv_10k = $&spot"
+set mid_300_nv = "$&spot_low"
+set mid_10k_nv = "$&spot"
 
 alterparam dac_code = 6
 reset
@@ -62,16 +70,33 @@ noise v(v1p, v1n) iin dec 40 1 40k
 let high = 1e6 * inoise_total * 10e3
 echo "input_noise_30ua_uv = $&high"
 set high_uv = "$&high"
-noise v(v1p, v1n) iin lin 1 10k 10k
-let spot_high = 1e9 * inoise_spectrum * 10e3
+noise v(v1p, v1n) iin lin 2 300 10k
+setplot previous
+let spot_30ua = 1e9 * inoise_spectrum * 10e3
+let spot_high = spot_30ua[1]
 echo "density_30ua_nv_10k = $&spot_high"
 
-* the row takes the worse code
+* the row takes the worse code, and the spot densities come from the same code
 let input_noise = $mid_uv
 let at_30ua = $high_uv
+let density_300hz_nv = $mid_300_nv
+let density_10khz_nv = $mid_10k_nv
 if at_30ua > input_noise
   let input_noise = at_30ua
+  let density_300hz_nv = spot_30ua[0]
+  let density_10khz_nv = spot_30ua[1]
 end
 echo "input_noise_uv = $&input_noise"
+echo "density_300hz_nv = $&density_300hz_nv"
+echo "density_10khz_nv = $&density_10khz_nv"
+
+* Flicker corner of a white-plus-1/f fit through the two spot densities. A corner above about
+* 10 kHz has no such fit, and then no figure is printed.
+let ratio = (density_300hz_nv / density_10khz_nv)^2
+let denominator = 1 / 300 - ratio / 10e3
+if denominator > 0
+  let flicker_corner_hz = (ratio - 1) / denominator
+  echo "flicker_corner_hz = $&flicker_corner_hz"
+end
 .endc
 .end

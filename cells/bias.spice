@@ -1,16 +1,18 @@
 * Bias bank: mirrors from the bench current, VCM follower, VOCM references, DAC biases
 
 .subckt bias IBIAS VCM VOCM1 VOCM2 IB1 IB2 IREF DACG DACCAS ISINK VDD VSS
-.param degeneration = 12k
+.param degeneration = 10k
 
 * NMOS mirrors in 2/8 fingers of 0.1 uA, with m for the ratios so that every finger has the
 * same width (narrow-width threshold shifts skewed a wider 7.2 uA copy by several percent).
 * mult repeats m because the kit scales its mismatch draw by mult only.
 * Every mirror has a res_high_po source resistor scaled to its current, so all sources sit at
-* 0.12 V at tt (0.10 to 0.14 V over the corners). The resistors set the DAC reference's noise: undegenerated,
-* the shot-like channel noise of xndac and xnin moved the whole gate line and gave 31 uV at
-* +30 uA. The drop is limited by xndac, whose drain is the gate line at 0.21 V at ss_cold: it
-* keeps 80 mV of VDS there, and 16 kOhm at 10 uA starved it by 4 %.
+* 0.10 V at tt (0.08 to 0.11 V over the corners). The resistors set the DAC reference's noise:
+* undegenerated, the shot-like channel noise of xndac and xnin moved the whole gate line and gave
+* 31 uV at +30 uA. The drop is limited by xndac, whose drain is the gate line at 0.21 V at
+* ss_cold. At 12 kOhm it kept 24 mV over VDSAT there and lost 3 % of unit current at 1.58 V;
+* at 10 kOhm it keeps 45 mV and loses 1.6 %, for about 0.5 uV more input noise at +30 uA.
+* VDSAT stays near 57 mV at any finger count, because xndac is already in weak inversion.
 xnin IBIAS IBIAS sourcein VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=100 mult=100
 xnmaster pmaster IBIAS sourcemaster VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=100 mult=100
 xndac DACG IBIAS sourcedac VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=72 mult=72
