@@ -11,11 +11,12 @@
 * undegenerated, the shot-like channel noise of xndac and xnin moved the whole gate line and gave
 * 31 uV at +30 uA. The drop is limited by xndac, whose drain is the gate line at 0.21 V at
 * ss_cold. At 12 kOhm it kept 24 mV over VDSAT there and lost 3 % of unit current at 1.58 V;
-* at 10 kOhm it keeps 45 mV and loses 1.6 %, for about 0.5 uV more input noise at +30 uA.
-* VDSAT stays near 57 mV at any finger count, because xndac is already in weak inversion.
+* at 10 kOhm it keeps 45 mV and loses 1.6 %. VDSAT stays near 57 mV at any finger count,
+* because xndac is already in weak inversion, so the room had to come from the drop.
 xnin IBIAS IBIAS sourcein VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=100 mult=100
 xnmaster pmaster IBIAS sourcemaster VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=100 mult=100
-xndac DACG IBIAS sourcedac VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=72 mult=72
+* xndac sinks the current of twelve reference units (21.6 uA), the array's four and eight here
+xndac DACG IBIAS sourcedac VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=216 mult=216
 xncas DACCAS IBIAS sourcecas VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=48 mult=48
 * The tail only needs to be near 25 uA. Its 4/4 fingers have a third of the old 8/8 gate area,
 * because the degenerated diode charges IBIAS more slowly at power-up.
@@ -27,7 +28,7 @@ xrsourcein sourcein VSS VSS sky130_fd_pr__res_high_po w=1 l={(degeneration - 380
 * carries 10.06 to 10.2 uA, near the 10.0 to 10.3 uA that DIBL gave the undegenerated master,
 * and VCM and VOCM2 stay within 11 mV of their tuned values at every corner.
 xrsourcemaster sourcemaster VSS VSS sky130_fd_pr__res_high_po w=1 l={(degeneration * 100 / 102.7 - 380) / 325}
-xrsourcedac sourcedac VSS VSS sky130_fd_pr__res_high_po w=1 l={(degeneration * 100 / 72 - 380) / 325}
+xrsourcedac sourcedac VSS VSS sky130_fd_pr__res_high_po w=1 l={(degeneration * 100 / 216 - 380) / 325}
 xrsourcecas sourcecas VSS VSS sky130_fd_pr__res_high_po w=1 l={(degeneration * 100 / 48 - 380) / 325}
 xrsourcetail sourcetail VSS VSS sky130_fd_pr__res_high_po w=1 l={(degeneration * 100 / 260 - 380) / 325}
 
@@ -56,10 +57,21 @@ xrocm1 VOCM1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=59.5
 xrcas VDD casref VSS sky130_fd_pr__res_high_po w=0.35 l=78.7
 xcasreplica DACCAS DACCAS casref VDD sky130_fd_pr__pfet_01v8 w=5.33 l=0.15 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
 
+* gate-line reference units
+* The gate line's noise at codes away from mid scale is mostly the relative noise of the current
+* that xndac sinks, which falls as that current grows. Eight unit copies here, in parallel with the
+* array's four reference units and cascoded the same way, triple it without touching the array.
+* They carry a systematic offset to the array's reference in layout, which moves every unit alike
+* (a gain error), not one unit against another.
+xbankrefa bankref0 DACG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 mult=8
+xbankrefb bankref1 DACG bankref0 VDD sky130_fd_pr__pfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 mult=8
+xbankrefcas DACG DACCAS bankref1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
+
 * gate line start-up boost
-* The gate line carries some 50 pF of unit gates and the 7.2 uA reference needs about 10 us to
-* pull it down after power-up. A 2/15 replica of a unit half senses the line against 0.2 uA;
-* while the replica is off, the inverter turns on a strong pull-down. The replica could carry
+* The gate line carries some 85 pF of unit gates, the array's and the reference units above, and
+* the 21.6 uA reference alone would need several microseconds to pull it down after power-up.
+* A 2/15 replica of a unit half senses the line against 0.2 uA; while the replica is off, the
+* inverter turns on a strong pull-down. The replica could carry
 * about 0.36 uA at the operating point, so the boost lets go above it, and the reference settles
 * the rest. In operation the pull-down sits at zero gate voltage and only leaks.
 * The sink is two fingers on the master's source, so it needs no resistor of its own (one
