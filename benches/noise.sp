@@ -90,13 +90,16 @@ echo "input_noise_uv = $&input_noise"
 echo "density_300hz_nv = $&density_300hz_nv"
 echo "density_10khz_nv = $&density_10khz_nv"
 
-* Flicker corner of a white-plus-1/f fit through the two spot densities. A corner above about
-* 10 kHz has no such fit, and then no figure is printed.
+* Flicker corner of a white-plus-1/f fit through the two spot densities. A spectrum that does not
+* fall from 300 Hz to 10 kHz, or a corner above about 10 kHz, has no such fit, and then no figure
+* is printed.
 let ratio = (density_300hz_nv / density_10khz_nv)^2
 let denominator = 1 / 300 - ratio / 10e3
-if denominator > 0
-  let flicker_corner_hz = (ratio - 1) / denominator
-  echo "flicker_corner_hz = $&flicker_corner_hz"
+if ratio > 1
+  if denominator > 0
+    let flicker_corner_hz = (ratio - 1) / denominator
+    echo "flicker_corner_hz = $&flicker_corner_hz"
+  end
 end
 .endc
 .end

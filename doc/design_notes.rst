@@ -138,55 +138,112 @@ The noise bench at code 6 railed int2.
   (where the starved stage kept 9 uA) and 21.8 mV at a crossed corner. The second servo now drives
   int2's own virtual grounds, and the code-6 figure reads 24.2 uV at tt, 24.0 uV at ss_hot and
   21.9 uV at ff_cold_rchigh (signoff sim noise at tt and ss_hot, and the crossed configuration at
-  ff_cold_rchigh). Mid code was not affected. The table below was taken before the fix and before
-  R1 went to 35.85 kOhm.
+  ff_cold_rchigh). Mid code was not affected.
 
-The largest contributors at ss_hot are below (`signoff sim signoff/korsense.toml noise --corner
-ss_hot`, schematic with the DAC array extracted, an estimate from .noise; per-device shares from
-the same deck with ngspice's noise summary). Each figure is input-referred over 1 Hz to 40 kHz on
-the 10 kOhm scale, and the groups add in power. The bias bank had 31.1 uV at +30 uA before the
-source resistors.
+A low-pass on the DAC reference sink's gate added more noise than it removed.
+  The idea was a first-order RC between IBIAS and xndac's gate, with its corner well below
+  40 kHz and a switch across it during start-up, to keep the diode side (xnin and its source
+  resistor) off the gate line. Below its corner the filter hands xndac's gate the thermal noise
+  of its own resistor instead, and over the band that integrates to kT/C whatever the resistor.
+  The degenerated diode behaves like a source of some 20 kOhm, so the filter only pays once its
+  kT/C is well under the diode side's own share, which takes several hundred picofarads. We
+  tried it on the noise deck at ss_hot at the code of +30 uA, with the filter added by hand to
+  the bias bank of commit 7e47642 (21.95 uV without a filter):
 
-=====================================  ========  =======  =============
-Contributor                            Mid code  +30 uA   Flicker share
-=====================================  ========  =======  =============
-Bias bank DAC reference                0         11.8 uV  18 %
-  sink xndac                                     5.9 uV   40 %
-  16.7 kOhm sink source resistor                 6.6 uV   none (poly)
-  diode xnin                                     5.2 uV   41 %
-  12 kOhm diode source resistor                  5.7 uV   none (poly)
-Rest of the bias bank                  0         1.0 uV   86 %
-DAC units, eight                       10.8 uV   13.2 uV  7 %
-Common-mode sinks with resistors       10.3 uV   10.3 uV
-  sink devices, each                   5.5 uV    5.4 uV   73 %
-  40 kOhm source resistors, each       4.9 uV    4.9 uV   none (poly)
-opamp1                                 9.8 uV    10.5 uV
-  input pair, each                     4.2 uV    4.2 uV   96 %
-  CMFB folding sinks xm4, each         3.3 uV    3.3 uV   94 %
-  folding sinks xm3, each              2.8 uV    2.7 uV   80 %
-  top sources xm7, each                2.6 uV    2.6 uV   92 %
-  bias diode xmbnc                     0         3.7 uV   100 %
-R1, 37.09 kOhm res_high_po, both       7.5 uV    7.5 uV   none (poly)
-Termination, 10 kOhm res_high_po       2.7 uV    2.7 uV   none (poly)
-Rz1, opamp2 and int2 resistors         0.2 uV    0.2 uV
-Total                                  19.6 uV   24.3 uV
-=====================================  ========  =======  =============
+  ==========================================  =======  =====================  ==============
+  Filter (nominal values)                     Corner   Filter resistor alone  Total, +30 uA
+  ==========================================  =======  =====================  ==============
+  3.2 MOhm, 10 pF MIM (4,900 um2)             5 kHz    23.3 uV                31.2 uV
+  320 kOhm, 82 pF nfet gate (12,000 um2)      6 kHz    10.5 uV                23.3 uV
+  100 kOhm, the same 82 pF                    19 kHz   9.2 uV                 23.1 uV
+  32 kOhm, the same 82 pF                     61 kHz   6.9 uV                 22.6 uV
+  ==========================================  =======  =====================  ==============
+
+  Every filter is worse than none. A real gain needs about 700 pF, some 100,000 um2 of gate and
+  four times the DAC array, so no filter and no start-up bypass are built. The earlier estimate
+  in this section, 23 uV at best for 10 pF and 3.2 MOhm, had left out the filter resistor's noise.
+
+The gate-line reference is now set by the mirror's current and source drop.
+  Each half of a degenerated mirror adds a relative current noise near 4kT / (I V_R), where V_R
+  is its source drop, and the reference PMOS diode adds its own. The headroom repair below cut
+  V_R from 0.12 to 0.10 V at tt, which raised the gate-line reference at +30 uA from 13.5 to
+  14.4 uV and the total from 23.47 to 23.98 uV (ss_hot). Eight more reference units in the bank,
+  in parallel with the array's four, now let xndac sink 21.6 uA instead of 7.2 uA. xndac's share
+  and the reference PMOS share fall by the square root of three, and the reference is 10.6 uV,
+  the total 21.95 uV (``signoff sim signoff/korsense.toml noise --corner ss_hot``). The diode
+  side, 8.0 uV, cannot follow, because IBIAS is fixed at 10 uA and xnin's drop must equal
+  xndac's for the ratio to hold. The 2 uV that the budget gives the reference would need every
+  part of it about 28 times smaller in power, so that figure is out of reach in this bank.
+
+The contributors below come from ``signoff sim signoff/korsense.toml noise --corner ss_hot`` on
+commit 7e47642 (schematic with the DAC array extracted, an estimate from .noise), with
+per-device shares from the same deck with ngspice's noise summary. Each figure is input-referred
+over 1 Hz to 40 kHz on the 10 kOhm scale, and the groups add in power. The array's reference
+units, which earlier tables counted with the DAC units, belong to the gate-line reference. The
+column before the bank's repair is the same run on commit 5454873.
+
+=========================================  ========  ==============  =======  =============
+Contributor                                Mid code  +30 uA, before  +30 uA   Flicker share
+=========================================  ========  ==============  =======  =============
+Gate-line reference                        0         13.5 uV         10.6 uV
+  sink xndac                                         5.8 uV          3.8 uV   40 %
+  xndac source resistor                              6.4 uV          3.9 uV   none (poly)
+  diode xnin                                         5.0 uV          5.7 uV   41 %
+  xnin source resistor                               5.4 uV          5.7 uV   none (poly)
+  reference units in the bank, eight                 none            3.5 uV   7 %
+  the array's reference units, four                  7.3 uV          2.5 uV   7 %
+Rest of the bias bank                      0         0.1 uV          0.1 uV
+DAC units with their switch cells          10.5 uV   10.5 uV         10.5 uV  7 %
+Common-mode sinks with resistors           10.0 uV   10.0 uV         10.0 uV
+  sink devices, each                       5.3 uV    5.3 uV          5.3 uV   72 %
+  40 kOhm source resistors, each           4.7 uV    4.7 uV          4.7 uV   none (poly)
+opamp1                                     9.8 uV    9.8 uV          9.8 uV   93 %
+  input pair, each                         4.2 uV    4.2 uV          4.2 uV   96 %
+  CMFB folding sinks xm4, each             3.3 uV    3.3 uV          3.3 uV   94 %
+  folding sinks xm3, each                  2.8 uV    2.8 uV          2.8 uV   80 %
+  top sources xm7, each                    2.6 uV    2.6 uV          2.6 uV   92 %
+  cascodes xm5, each                       2.3 uV    2.3 uV          2.3 uV   99 %
+R1, 35.85 kOhm res_high_po, both           7.4 uV    7.4 uV          7.4 uV   none (poly)
+Termination, 10 kOhm res_high_po           2.7 uV    2.7 uV          2.7 uV   none (poly)
+Rz1, opamp2 and int2 resistors             0.2 uV    0.2 uV          0.2 uV
+Total                                      19.2 uV   23.5 uV         22.0 uV
+=========================================  ========  ==============  =======  =============
 
 The poly resistors make noise in .noise: R1, the termination and the sink resistors are all in the
 table with their thermal noise.
 
-At +30 uA the bias bank's share is now the source resistors' thermal noise and the devices'
-residue in about equal parts. A low-pass between IBIAS and xndac's gate would remove the diode
-side (7.7 uV) and bring +30 uA to about 23 uV at best, but its corner must sit well below 40 kHz,
-a time constant of several microseconds, while the gate line must settle within about 4 us of
-power-up. At a 5 kHz corner it would also need about 10 pF and 3.2 MOhm, some 7,500 um2 by
-estimate. It is not built. A larger source drop is barred by xndac's 81 mV of VDS at ss_cold.
+The noise bench also prints the input-referred density on the 10 kOhm scale at 300 Hz and 10 kHz,
+at the code that gives the row, and the corner of a white-plus-1/f fit through the two points.
+They are estimates from .noise like the row. ``signoff sim signoff/korsense.toml noise`` at the
+five corners gave, on commit 7e47642:
 
-Against the 15 uV design target, the DAC units, R1 and the sink resistors alone give 14.8 uV at
-I_u = 1.8 uA. DAC-side noise referred to the input goes as 1/sqrt(I_u) at a fixed scaling, and R1's
-as sqrt(R1). Scaled from the table, with opamp1 unchanged, I_u = 4.0 uA (R1 = 13.9 kOhm at 3.3
-codes, unit halves 44 um wide at L = 15, the same current density) gives about 15.0 uV at mid code,
-and 4.2 uA (47 um) about 14.8 uV.
+==========  ========  =======  ===============  ===============  ==============
+Corner      Mid code  +30 uA   300 Hz, nV/rtHz  10 kHz, nV/rtHz  Flicker corner
+==========  ========  =======  ===============  ===============  ==============
+tt          19.7 uV   22.3 uV  256              98               2.2 kHz
+ss_cold     16.7 uV   18.9 uV  212              84               2.0 kHz
+ss_hot      19.2 uV   21.9 uV  232              99               1.6 kHz
+ff_cold     21.2 uV   23.6 uV  302              101              3.2 kHz
+ff_hot      23.7 uV   26.5 uV  323              116              2.7 kHz
+==========  ========  =======  ===============  ===============  ==============
+
+The flicker corner misses the 1 kHz target at every corner. At ff_cold and 300 Hz (code of +30 uA,
+noise summary of the same deck) the largest sources are opamp1 (234 nV/rtHz, all flicker), the
+common-mode sink devices (138), the diode xnin (77), the DAC units (66) and xndac (52). The bank's
+repair lowered the 300 Hz figure at ff_cold from 308 to 302 nV/rtHz, and the fit's corner rose
+only because the white floor fell further. At ff_hot the +30 uA figure sits 4.5 uV above ss_hot.
+opamp1's output common mode is some 0.45 V under VOCM1 at that corner in the startup bench, with
+the bank of commit 5454873 as well (DAC and bias), so that figure says more about opamp1's bias
+than about its noise. The row does not run there.
+
+Against the 15 uV design target, scaling the DAC to I_u = 4.0 uA with R1 = 13.4 kOhm (3.4 codes at
+50 uA as today) on top of this bank gives about 17.5 uV at +30 uA and 14.8 uV at mid code at
+ss_hot, from the table above. DAC-side noise referred to the input goes as 1/sqrt(I_u) at a fixed
+scaling (units, sinks, xndac and the reference units, whose current grows with I_u), R1's as
+sqrt(R1), and opamp1, the termination and the diode side do not move. The terms at +30 uA would be
+opamp1 9.8, the gate-line reference 9.3 (of which the diode side 8.0), DAC units 7.0, sinks 6.7,
+R1 4.5 and the termination 2.7 uV. With opamp1 at the budget's 6 uV the total would be 15.7 uV,
+and the diode side is then the largest term left.
 
 Op-amps and integrators
 -----------------------
@@ -276,6 +333,50 @@ The DAC switch was in triode at ss_hot.
 Mirrors with m drew a single mismatch sample.
   Instances with m share one draw, which inflated the spread of I_u to 3.4 %. The bias devices set
   mult equal to m, and the spread is now 0.37 %.
+
+The DAC reference sink had 24 mV of margin at ss_cold.
+  xndac's drain is the gate line, which the array's reference units put at 0.21 V at ss_cold and
+  1.62 V. With 0.13 V across its source resistor it kept 81 mV of VDS against 57 mV of VDSAT, and
+  the unit current fell by 3 % for a 40 mV supply droop. VDSAT could not come down: xndac already
+  runs in weak inversion (gm/ID 23), and three or four times its fingers changed VDSAT by under
+  1 mV, while wider fingers moved the unit current by 3 % through the narrow-width shift. So the
+  room came from the source drop. Every NMOS mirror of the bank now has 10 kOhm at 10 uA instead
+  of 12 kOhm, a drop of 0.10 V at tt, so the ratios stay resistor ratios. The cost in noise is
+  paid back by the bank's reference units (Noise). ``signoff sim signoff/korsense.toml
+  dac_mismatch --corner ss_cold --samples 0 --at vdd=1.58,1.60,1.62`` gave:
+
+  ======  ==========================  ==========================
+  VDD     Before (commit 5454873)     Now (commit 7e47642)
+  ======  ==========================  ==========================
+  1.62 V  1.774 uA, margin 24 mV      1.779 uA, margin 45 mV
+  1.60 V  1.755 uA, margin 6 mV       1.770 uA, margin 26 mV
+  1.58 V  1.720 uA, margin -10 mV     1.750 uA, margin 8 mV
+  ======  ==========================  ==========================
+
+  The margin is VDS minus VDSAT, printed by dac_mismatch and noise as dac_reference_margin_v.
+  The unit current now falls by 1.6 % from 1.62 to 1.58 V. xndac is still the bank's tightest
+  device at ss_cold; the next is the cascode-line sink xncas with 61 mV, which dac_mismatch
+  prints as cascode_reference_margin_v. VCM, VOCM1 and VOCM2 moved by under 1 mV at the five
+  corners (dac_mismatch deck with the bias nodes printed, run by hand).
+
+The bank's reference units slow nothing that matters at power-up.
+  xndac now carries 21.6 uA into a gate line of about 85 pF, against 7.2 uA into 50 pF, and its
+  216 fingers add about 15 pF to IBIAS. In a transient of the bias bank and the DAC from a 1 us
+  supply ramp (the dac_mismatch deck, run by hand), the gate line comes within 1 mV of its final
+  value 2.2, 2.9, 2.8, 1.7 and 2.2 us after the ramp at tt, ss_cold, ss_hot, ff_cold and ff_hot,
+  against 2.1, 2.7, 2.9, 1.4 and 0.5 us with the bank of commit 5454873. The whole modulator's
+  startup bench reads 12.5 us at ss_cold (``signoff sim signoff/korsense.toml startup --corner
+  ss_cold -j 1``), against 13.0 us before. At ff_hot it fails with either bank, because opamp1's
+  output common mode sits about 0.45 V under VOCM1 for the whole record, far outside the row's
+  50 mV (``--corner ff_hot`` on commit 7e47642, and on commit 847ab2b with the bias bank of
+  commit 5454873). That is the CMFB fault of opamp1 at fast and hot corners, not the bank.
+  The units and xndac's extra fingers add about 7,100 um2 of gate (4,800 um2 in the units), some
+  9,000 um2 drawn by estimate, and 26 uW at tt: dc_transfer reads 1.572 mW against 1.546 mW on
+  commit 847ab2b, with mean codes of 1.300, 4.335 and 6.025 at -40, +5 and +30 uA (0.29 % FS at
+  most) and the model within 0.15 % FS (``signoff sim signoff/korsense.toml dc_transfer --corner
+  tt -j 2``). Their mismatch moves every unit alike: dac_mismatch at tt with 30 samples reads a
+  unit-current spread (the gain) of 0.46 % sigma against 0.39 % on commit 847ab2b, and a unit
+  sigma of 0.163 %.
 
 Flash
 -----
