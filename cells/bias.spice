@@ -7,7 +7,7 @@
 * same width (narrow-width threshold shifts skewed a wider 7.2 uA copy by several percent).
 * mult repeats m because the kit scales its mismatch draw by mult only.
 * Every mirror has a res_high_po source resistor scaled to its current, so all sources sit at
-* 0.10 V at tt (0.08 to 0.11 V over the corners). The resistors set the DAC reference's noise:
+* 0.10 V at tt (0.085 to 0.12 V over the corners). The resistors set the DAC reference's noise:
 * undegenerated, the shot-like channel noise of xndac and xnin moved the whole gate line and gave
 * 31 uV at +30 uA. The drop is limited by xndac, whose drain is the gate line at 0.21 V at
 * ss_cold. At 12 kOhm it kept 24 mV over VDSAT there and lost 3 % of unit current at 1.58 V;

@@ -357,7 +357,10 @@ The DAC reference sink had 24 mV of margin at ss_cold.
   The unit current now falls by 1.6 % from 1.62 to 1.58 V. xndac is still the bank's tightest
   device at ss_cold; the next is the cascode-line sink xncas with 61 mV, which dac_mismatch
   prints as cascode_reference_margin_v. VCM, VOCM1 and VOCM2 moved by under 1 mV at the five
-  corners (dac_mismatch deck with the bias nodes printed, run by hand).
+  corners (dac_mismatch deck with the bias nodes printed, run by hand). dc_transfer at ss_cold
+  reads mean codes of 1.255, 4.340 and 6.055 at -40, +5 and +30 uA (0.37 % FS at most) with the
+  model within 0.15 % FS (``signoff sim signoff/korsense.toml dc_transfer --corner ss_cold -j 2``,
+  commit 7e47642).
 
 The bank's reference units slow nothing that matters at power-up.
   xndac now carries 21.6 uA into a gate line of about 85 pF, against 7.2 uA into 50 pF, and its
@@ -366,7 +369,7 @@ The bank's reference units slow nothing that matters at power-up.
   value 2.2, 2.9, 2.8, 1.7 and 2.2 us after the ramp at tt, ss_cold, ss_hot, ff_cold and ff_hot,
   against 2.1, 2.7, 2.9, 1.4 and 0.5 us with the bank of commit 5454873. The whole modulator's
   startup bench reads 12.5 us at ss_cold (``signoff sim signoff/korsense.toml startup --corner
-  ss_cold -j 1``), against 13.0 us before. At ff_hot it fails with either bank, because opamp1's
+  ss_cold -j 1``), as it does on commit 847ab2b with the bias bank of commit 5454873. At ff_hot it fails with either bank, because opamp1's
   output common mode sits about 0.45 V under VOCM1 for the whole record, far outside the row's
   50 mV (``--corner ff_hot`` on commit 7e47642, and on commit 847ab2b with the bias bank of
   commit 5454873). That is the CMFB fault of opamp1 at fast and hot corners, not the bank.
