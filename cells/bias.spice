@@ -11,8 +11,9 @@
 * undegenerated, the shot-like channel noise of xndac and xnin moved the whole gate line and gave
 * 31 uV at +30 uA. The drop is limited by xndac, whose drain is the gate line at 0.21 V at
 * ss_cold. At 12 kOhm it kept 24 mV over VDSAT there and lost 3 % of unit current at 1.58 V;
-* at 10 kOhm it keeps 45 mV and loses 1.6 %. VDSAT stays near 57 mV at any finger count,
-* because xndac is already in weak inversion, so the room had to come from the drop.
+* at 10 kOhm it keeps 45 mV and loses 1.6 %. Twice the fingers in every mirror would lower VDSAT
+* by 10 mV, but IBIAS would carry twice the gate capacitance and the gate line would settle 2.5 us
+* later at power-up.
 xnin IBIAS IBIAS sourcein VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=100 mult=100
 xnmaster pmaster IBIAS sourcemaster VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=100 mult=100
 * xndac sinks the current of twelve reference units (21.6 uA), the array's four and eight here

@@ -337,13 +337,17 @@ Mirrors with m drew a single mismatch sample.
 The DAC reference sink had 24 mV of margin at ss_cold.
   xndac's drain is the gate line, which the array's reference units put at 0.21 V at ss_cold and
   1.62 V. With 0.13 V across its source resistor it kept 81 mV of VDS against 57 mV of VDSAT, and
-  the unit current fell by 3 % for a 40 mV supply droop. VDSAT could not come down: xndac already
-  runs in weak inversion (gm/ID 23), and three or four times its fingers changed VDSAT by under
-  1 mV, while wider fingers moved the unit current by 3 % through the narrow-width shift. So the
-  room came from the source drop. Every NMOS mirror of the bank now has 10 kOhm at 10 uA instead
-  of 12 kOhm, a drop of 0.10 V at tt, so the ratios stay resistor ratios. The cost in noise is
-  paid back by the bank's reference units (Noise). ``signoff sim signoff/korsense.toml
-  dac_mismatch --corner ss_cold --samples 0 --at vdd=1.58,1.60,1.62`` gave:
+  the unit current fell by 3 % for a 40 mV supply droop. A lower density is expensive: xndac's
+  fingers must keep xnin's density for the ratio, so every mirror on IBIAS would need more
+  fingers, and wider fingers moved the unit current by 3 % through the narrow-width shift. With
+  twice the fingers in every mirror, VDSAT fell from 57 to 46 mV, but IBIAS carried twice the
+  gate capacitance and the gate line settled 5.4 us after the supply ramp at ss_cold instead of
+  2.9 us (four times the fingers: 39 mV and 9.8 us). So the room came from the source drop. Every
+  NMOS mirror of the bank now has 10 kOhm at 10 uA instead of 12 kOhm, a drop of 0.10 V at tt,
+  so the ratios stay resistor ratios. The cost in noise is paid back by the bank's reference
+  units (Noise). ``signoff sim signoff/korsense.toml dac_mismatch --corner ss_cold --samples 0
+  --at vdd=1.58,1.60,1.62`` gave the figures below. The bench printed no margin before, so the
+  earlier margins come from the same deck run by hand.
 
   ======  ==========================  ==========================
   VDD     Before (commit 5454873)     Now (commit 7e47642)
