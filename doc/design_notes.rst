@@ -364,8 +364,7 @@ The DAC reference sink had 24 mV of margin at ss_cold.
   corners (dac_mismatch deck with the bias nodes printed, run by hand). dc_transfer at ss_cold
   reads mean codes of 1.255, 4.340 and 6.055 at -40, +5 and +30 uA (0.37 % FS at most) with the
   model within 0.15 % FS (``signoff sim signoff/korsense.toml dc_transfer --corner ss_cold -j 2``,
-  commit 7e47642).
-  model_spectrum reads 86.3 dB at ss_hot and 85.7 dB at ff_cold, against 87.0 and 85.1 dB with
+  commit 7e47642). model_spectrum reads 86.3 dB at ss_hot and 85.7 dB at ff_cold, against 87.0 and 85.1 dB with
   the bank of commit 5454873 (``signoff sim signoff/korsense.toml model_spectrum --corner
   ss_hot,ff_cold -j 2``, commit 8967648 and commit 847ab2b with the older bank). The model's noise
   is still the mid-code density, which the bank does not change, so these moves come from small
@@ -379,17 +378,19 @@ The bank's reference units slow nothing that matters at power-up.
   value 2.2, 2.9, 2.8, 1.7 and 2.2 us after the ramp at tt, ss_cold, ss_hot, ff_cold and ff_hot,
   against 2.1, 2.7, 2.9, 1.4 and 0.5 us with the bank of commit 5454873. The whole modulator's
   startup bench reads 12.5 us at ss_cold (``signoff sim signoff/korsense.toml startup --corner
-  ss_cold -j 1``), as it does on commit 847ab2b with the bias bank of commit 5454873. At ff_hot it fails with either bank, because opamp1's
-  output common mode sits about 0.45 V under VOCM1 for the whole record, far outside the row's
-  50 mV (``--corner ff_hot`` on commit 7e47642, and on commit 847ab2b with the bias bank of
-  commit 5454873). That is the CMFB fault of opamp1 at fast and hot corners, not the bank.
+  ss_cold -j 1``), as it does on commit 847ab2b with the bias bank of commit 5454873. At ff_hot it
+  fails with either bank, because opamp1's output common mode sits about 0.45 V under VOCM1 for
+  the whole record, far outside the row's 50 mV (``--corner ff_hot`` on commit 7e47642, and on
+  commit 847ab2b with the bias bank of commit 5454873). That is the CMFB fault of opamp1 at fast
+  and hot corners, not the bank.
+
   The units and xndac's extra fingers add about 7,100 um2 of gate (4,800 um2 in the units), some
-  9,000 um2 drawn by estimate, and 26 uW at tt: dc_transfer reads 1.572 mW against 1.546 mW on
-  commit 847ab2b, with mean codes of 1.300, 4.335 and 6.025 at -40, +5 and +30 uA (0.29 % FS at
-  most) and the model within 0.15 % FS (``signoff sim signoff/korsense.toml dc_transfer --corner
-  tt -j 2``). Their mismatch moves every unit alike: dac_mismatch at tt with 30 samples reads a
-  unit-current spread (the gain) of 0.46 % sigma against 0.39 % on commit 847ab2b, and a unit
-  sigma of 0.163 %.
+  9,000 um2 drawn by estimate, and 26 uW at tt. dc_transfer at tt reads 1.572 mW against
+  1.546 mW on commit 847ab2b, with mean codes of 1.300, 4.335 and 6.025 at -40, +5 and +30 uA
+  (0.29 % FS at most) and the model within 0.15 % FS (``signoff sim signoff/korsense.toml
+  dc_transfer --corner tt -j 2``, commit 7e47642). Their mismatch moves every unit alike:
+  dac_mismatch at tt with 30 samples reads a unit-current spread (the gain) of 0.46 % sigma
+  against 0.39 % on commit 847ab2b, and a unit sigma of 0.163 % (the row's limit is 0.3 %).
 
 Flash
 -----
