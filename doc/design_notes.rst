@@ -364,12 +364,12 @@ The DAC reference sink had 24 mV of margin at ss_cold.
   corners (dac_mismatch deck with the bias nodes printed, run by hand). dc_transfer at ss_cold
   reads mean codes of 1.255, 4.340 and 6.055 at -40, +5 and +30 uA (0.37 % FS at most) with the
   model within 0.15 % FS (``signoff sim signoff/korsense.toml dc_transfer --corner ss_cold -j 2``,
-  commit 7e47642). model_spectrum reads 86.3 dB at ss_hot and 85.7 dB at ff_cold, against 87.0 and 85.1 dB with
-  the bank of commit 5454873 (``signoff sim signoff/korsense.toml model_spectrum --corner
-  ss_hot,ff_cold -j 2``, commit 8967648 and commit 847ab2b with the older bank). The model's noise
-  is still the mid-code density, which the bank does not change, so these moves come from small
-  shifts of other block parameters, such as the unit currents (up to 0.2 %), and lie within the
-  scatter of the ten draws.
+  commit 7e47642). model_spectrum reads 86.3 dB at ss_hot and 85.7 dB at ff_cold, against 87.0
+  and 85.1 dB with the bank of commit 5454873 (``signoff sim signoff/korsense.toml
+  model_spectrum --corner ss_hot,ff_cold -j 2``, commit 8967648 and commit 847ab2b with the older
+  bank). The model's noise is still the mid-code density, which the bank does not change, so
+  these moves come from small shifts of other block parameters, such as the unit currents (up to
+  0.2 %), and lie within the scatter of the ten draws.
 
 The bank's reference units slow nothing that matters at power-up.
   xndac now carries 21.6 uA into a gate line of about 85 pF, against 7.2 uA into 50 pF, and its
