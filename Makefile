@@ -13,7 +13,7 @@ MODEL_SOURCES := model/model_parameters.sv $(RTL) model/gaussian_noise.sv model/
 	model/korsense_model.sv
 MODEL := build/model/korsense_model
 
-.PHONY: all rtl layout layout-png logic-bench logic-flow model test sim plots crossed tables loop signoff check clean
+.PHONY: all rtl layout layout-png logic-bench logic-flow model test sim plots crossed draws tables loop signoff check clean
 
 all: rtl layout model
 
@@ -114,6 +114,14 @@ crossed: rtl layout
 		--out build/crossed
 	-$(SIGNOFF) sim signoff/crossed/korsense_crossed.toml $(CROSSED_SAMPLED) --corner $(CROSSED) \
 		--samples 2 --out build/crossed_sampled
+
+# The model's main figure over fifty further DAC draws at each corner, outside CI: the 10th
+# percentile of the per-draw worst tone (sfdr_p10_db), so that model_sfdr does not rest on its
+# ten seeds. About a minute of CPU a corner on the model, after the block runs.
+DRAW_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+draws: rtl layout model
+	$(SIGNOFF) sim signoff/draws/korsense_draws.toml model_draws --corner $(DRAW_CORNERS) --out build/draws
 
 tables:
 	$(PYTHON) scripts/gmid_tables.py

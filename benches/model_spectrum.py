@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Real-number model spectra at one corner, with parameters from block runs at that corner, and the
 model's first-integrator phase margin beside the transistors'."""
+import argparse
 import resource
 import sys
 import zlib
@@ -85,7 +86,41 @@ def check_fits(parameters, fits):
         raise BenchError("; ".join(failures))
 
 
+def spectra(parameters, draws, folder):
+    """SFDR and SNDR of the three tones for each named DAC draw."""
+    results = []
+    for draw in draws:
+        drawn = drawn_units(parameters, draw)
+        for tone_bin in TONE_BINS:
+            stimulus = model.Stimulus(input_amplitude_a=AMPLITUDE_A, input_cycles=tone_bin,
+                                      record_points=POINTS, settle_clocks=SETTLE_CLOCKS)
+            record = folder / f"{draw}_bin{tone_bin}"
+            run = model.run(drawn, stimulus, record, seed=seed_of(f"noise_{draw}_bin{tone_bin}"))
+            metrics = spectrum.band_metrics(run.codes, tone_bin)
+            metrics.update(draw=draw, tone_bin=tone_bin, record=record)
+            results.append(metrics)
+            print(f"{draw} bin {tone_bin}: sfdr {metrics['sfdr_db']:.2f} dB, sndr {metrics['sndr_db']:.2f} dB")
+    return results
+
+
+def worst_of_each_draw(results, draws):
+    """The lowest SFDR of the tones of each draw, in the order of draws."""
+    worst = []
+    for draw in draws:
+        tones = [result["sfdr_db"] for result in results if result["draw"] == draw]
+        if len(tones) != len(TONE_BINS):
+            raise BenchError(f"{draw} has {len(tones)} tones, not {len(TONE_BINS)}")
+        worst.append(min(tones))
+    return worst
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--further-draws", type=int, default=0,
+                        help="this many draws under other names in place of the ten, with their 10th percentile")
+    further_draws = parser.parse_args().further_draws
+    if further_draws < 0:
+        raise BenchError("--further-draws takes a count")
     env = blocks.environment()
     folder = env["folder"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -102,25 +137,22 @@ def main():
     print(f"pm_difference_deg = {abs(model_pm - transistor_pm):.2f}")
     print(f"opamp1_loop_cpu_s = {loop_cpu:.1f}")
 
-    results = []
-    for draw in DAC_DRAWS:
-        drawn = drawn_units(parameters, draw)
-        for tone_bin in TONE_BINS:
-            stimulus = model.Stimulus(input_amplitude_a=AMPLITUDE_A, input_cycles=tone_bin,
-                                      record_points=POINTS, settle_clocks=SETTLE_CLOCKS)
-            record = folder / f"{draw}_bin{tone_bin}"
-            run = model.run(drawn, stimulus, record, seed=seed_of(f"noise_{draw}_bin{tone_bin}"))
-            metrics = spectrum.band_metrics(run.codes, tone_bin)
-            metrics.update(draw=draw, tone_bin=tone_bin, record=record)
-            results.append(metrics)
-            print(f"{draw} bin {tone_bin}: sfdr {metrics['sfdr_db']:.2f} dB, sndr {metrics['sndr_db']:.2f} dB")
-
+    if further_draws:
+        draws = tuple(f"further_draw_{number:02d}" for number in range(1, further_draws + 1))
+    else:
+        draws = DAC_DRAWS
+    results = spectra(parameters, draws, folder)
     worst = min(results, key=lambda result: result["sfdr_db"])
     print(f"sfdr_db = {spectrum.worst(results, 'sfdr_db'):.3f}")
     print(f"sndr_db = {spectrum.worst(results, 'sndr_db'):.3f}")
     print(f"worst_sfdr_bin = {worst['tone_bin']}")
-    print(f"worst_sfdr_draw = {DAC_DRAWS.index(worst['draw']) + 1}")
+    print(f"worst_sfdr_draw = {draws.index(worst['draw']) + 1}")
     (folder / "worst_record.txt").write_text(f"{worst['record']}\n")
+    if further_draws:
+        per_draw = worst_of_each_draw(results, draws)
+        print(f"draws = {len(draws)}")
+        print(f"sfdr_p10_db = {np.percentile(per_draw, 10):.3f}")
+        print(f"sfdr_median_db = {np.median(per_draw):.3f}")
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {(after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime):.1f}")

@@ -77,3 +77,16 @@ def test_fits_beyond_their_limits_fail(noise_error_db, phase_offset_deg, reason)
     parameters = model.design_parameters()
     with pytest.raises(model_spectrum.BenchError, match=reason):
         model_spectrum.check_fits(parameters, fake_fits(parameters, noise_error_db, phase_offset_deg))
+
+
+def test_worst_of_each_draw_takes_the_lowest_tone_in_either_order():
+    results = [{"draw": "a", "sfdr_db": 90.0}, {"draw": "b", "sfdr_db": 84.0}, {"draw": "a", "sfdr_db": 86.5},
+               {"draw": "b", "sfdr_db": 88.0}, {"draw": "a", "sfdr_db": 91.0}, {"draw": "b", "sfdr_db": 87.0}]
+    assert model_spectrum.worst_of_each_draw(results, ("a", "b")) == [86.5, 84.0]
+    assert model_spectrum.worst_of_each_draw(results[::-1], ("b", "a")) == [84.0, 86.5]
+
+
+def test_a_draw_short_of_its_tones_fails():
+    results = [{"draw": "a", "sfdr_db": 90.0}, {"draw": "a", "sfdr_db": 86.5}]
+    with pytest.raises(model_spectrum.BenchError):
+        model_spectrum.worst_of_each_draw(results, ("a",))
