@@ -68,19 +68,56 @@ let vocm1_v = v(ocm1)
 let vg1_cm_v = (v(vg1p) + v(vg1n)) / 2
 let cmfb_tail_vsd = v(vdd1) - v(xop1.cmt)
 let tail_vsd = v(vdd1) - v(xop1.tail)
-* saturation margins (VDS - VDSAT) of the CMFB tail and the cascode-bias feed
-let cmfb_tail_margin = @m.xop1.xmct.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xmct.msky130_fd_pr__pfet_01v8[vdsat]
-let cascode_feed_margin = @m.xop1.xmb2.msky130_fd_pr__nfet_01v8[vds] - @m.xop1.xmb2.msky130_fd_pr__nfet_01v8[vdsat]
-let top_source_margin = @m.xop1.xm7p.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xm7p.msky130_fd_pr__pfet_01v8[vdsat]
 echo "cm_error_mv = $&cm_error_mv"
 echo "supply_ua = $&supply_ua"
 echo "vocm1_v = $&vocm1_v"
 echo "vg1_cm_v = $&vg1_cm_v"
 echo "cmfb_tail_vsd_v = $&cmfb_tail_vsd"
 echo "tail_vsd_v = $&tail_vsd"
-echo "cmfb_tail_margin_v = $&cmfb_tail_margin"
-echo "cascode_feed_margin_v = $&cascode_feed_margin"
-echo "top_source_margin_v = $&top_source_margin"
+
+* saturation margins (VDS - VDSAT) of every device that is not a diode
+let m_xmb1 = @m.xop1.xmb1.msky130_fd_pr__nfet_01v8[vds] - @m.xop1.xmb1.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xmb2 = @m.xop1.xmb2.msky130_fd_pr__nfet_01v8[vds] - @m.xop1.xmb2.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xmbp2 = @m.xop1.xmbp2.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xmbp2.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xmt = @m.xop1.xmt.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xmt.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xm1 = @m.xop1.xm1.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xm1.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xm2 = @m.xop1.xm2.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xm2.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xm3p = @m.xop1.xm3p.msky130_fd_pr__nfet_01v8[vds] - @m.xop1.xm3p.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xm3n = @m.xop1.xm3n.msky130_fd_pr__nfet_01v8[vds] - @m.xop1.xm3n.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xm4p = @m.xop1.xm4p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xop1.xm4p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m_xm4n = @m.xop1.xm4n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xop1.xm4n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m_xm5p = @m.xop1.xm5p.msky130_fd_pr__nfet_01v8[vds] - @m.xop1.xm5p.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xm5n = @m.xop1.xm5n.msky130_fd_pr__nfet_01v8[vds] - @m.xop1.xm5n.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xm6p = @m.xop1.xm6p.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xm6p.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xm6n = @m.xop1.xm6n.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xm6n.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xm7p = @m.xop1.xm7p.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xm7p.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xm7n = @m.xop1.xm7n.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xm7n.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xm8p = @m.xop1.xm8p.msky130_fd_pr__nfet_01v8[vds] - @m.xop1.xm8p.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xm8n = @m.xop1.xm8n.msky130_fd_pr__nfet_01v8[vds] - @m.xop1.xm8n.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xm9p = @m.xop1.xm9p.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xm9p.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xm9n = @m.xop1.xm9n.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xm9n.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xmct = @m.xop1.xmct.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xmct.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xmc1 = @m.xop1.xmc1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xop1.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let m_xmc2 = @m.xop1.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xop1.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let cmfb_pair_margin = m_xmc1
+if m_xmc2 < cmfb_pair_margin
+  let cmfb_pair_margin = m_xmc2
+end
+echo "cmfb_pair_margin_v = $&cmfb_pair_margin"
+echo "cmfb_tail_margin_v = $&m_xmct"
+echo "cascode_feed_margin_v = $&m_xmb2"
+echo "top_source_margin_v = $&m_xm7p"
+let tightest_margin = 10
+set tightest_device = none
+foreach device xmb1 xmb2 xmbp2 xmt xm1 xm2 xm3p xm3n xm4p xm4n xm5p xm5n xm6p xm6n xm7p xm7n xm8p xm8n xm9p xm9n xmct xmc1 xmc2
+  let margin = m_$device
+  if margin < tightest_margin
+    let tightest_margin = margin
+    set tightest_device = $device
+  end
+end
+echo "tightest_margin_v = $&tightest_margin"
+echo "tightest device: $tightest_device"
 
 * voltage injection, differential
 alter @vinjp[acmag] = 1

@@ -23,14 +23,17 @@ xmt tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=4
 xm1 foldp VINP tail tail sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
 xm2 foldn VINN tail tail sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
 
-* fold sinks, 50 uA fixed plus 20 uA from the CMFB
+* fold sinks, 52 uA fixed plus 20 uA from the CMFB
 * The CMFB range of 0 to 40 uA covers the mirror errors at every corner, and the tail losing
 * current at ss_cold with a 0.7 V input.
 * L = 8 halves their flicker noise against L = 4 (5.4 to 2.9 uV each at the input, noise at ss_hot).
-xm3p foldp IB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=8 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xm3n foldn IB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=8 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xm4p foldp cmc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm4n foldn cmc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* W = 62.5 rather than 60 takes the 2 uA that the pair and top sources carry above their nominal
+* at tt, so the CMFB pair splits its tail evenly there and the output common mode sits on VOCM1.
+xm3p foldp IB VSS VSS sky130_fd_pr__nfet_01v8 w=62.5 l=8 ad=18.125 as=18.125 pd=125.58 ps=125.58
+xm3n foldn IB VSS VSS sky130_fd_pr__nfet_01v8 w=62.5 l=8 ad=18.125 as=18.125 pd=125.58 ps=125.58
+* CMFB sinks, copies of the CMFB diodes below
+xm4p foldp cmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm4n foldn cmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * cascodes, 25 uA, L = 0.5 at about 2 uA/um (NMOS) and 1 uA/um (PMOS) for low capacitance at o1
 xm5p o1p nc foldp VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -65,12 +68,17 @@ xcsp VOUTP cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsn VOUTN cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * CMFB amplifier, 20 uA a side
-* A PMOS pair, because an NMOS pair has no headroom at a 0.6 V reference. The bank's VOCM1 is
-* 0.63 V at ss_cold, where a standard pfet_01v8 pair needed 0.93 V of VSG and left the tail 70 mV
-* (in triode). Low-threshold devices at 0.5 uA/um give the tail 0.3 V there.
+* A PMOS pair, because an NMOS pair has no headroom at a 0.6 V reference. The pair's sources sit
+* one VSG above VOCM1, and its drains must stay a VDSAT above the diodes. A standard pfet_01v8 pair
+* needs 0.93 V of VSG at ss_cold, which leaves the tail in triode, so the pair is low-threshold.
+* The low-threshold VSG falls from 0.73 V at ss_cold to 0.33 V at ff_hot, and L = 0.7 keeps it
+* there (0.15 V at L = 0.35 put the pair in triode), while the tail keeps 0.15 V of margin at ss_cold.
 xmct cmt pb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xmc1 cmc cms cmt cmt sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmc2 cmd VOCM cmt cmt sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmcd1 cmc cmc VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmcd2 cmd cmd VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmc1 cmc cms cmt cmt sky130_fd_pr__pfet_01v8_lvt w=40 l=0.7 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmc2 cmd VOCM cmt cmt sky130_fd_pr__pfet_01v8_lvt w=40 l=0.7 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Low-threshold diodes at 0.8 uA/um need 0.49 V at ff_hot, where a 12/4 nfet_01v8 of the same
+* gate area (and the same cmc pole) needs 0.73 V. Their sink copies are also the quieter of the
+* two (2.8 against 3.2 uV each at the input, ss_hot at +30 uA).
+xmcd1 cmc cmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmcd2 cmd cmd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends opamp1
