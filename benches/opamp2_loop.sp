@@ -76,6 +76,49 @@ echo "vocm2_v = $&vocm2_v"
 echo "vg2_cm_v = $&vg2_cm_v"
 echo "cmfb_tail_vds_v = $&cmfb_tail_vds"
 echo "tail_vsd_v = $&tail_vsd"
+let tail_ua = 1e6 * @m.xop2.xmt.msky130_fd_pr__pfet_01v8[id]
+echo "tail_ua = $&tail_ua"
+
+* saturation margins (VDS - VDSAT) of every device that is not a diode
+let m_xmb1 = @m.xop2.xmb1.msky130_fd_pr__nfet_01v8[vds] - @m.xop2.xmb1.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xmb2 = @m.xop2.xmb2.msky130_fd_pr__nfet_01v8[vds] - @m.xop2.xmb2.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xmbp2 = @m.xop2.xmbp2.msky130_fd_pr__pfet_01v8[vds] - @m.xop2.xmbp2.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xmt = @m.xop2.xmt.msky130_fd_pr__pfet_01v8[vds] - @m.xop2.xmt.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xm1 = @m.xop2.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xop2.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let m_xm2 = @m.xop2.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xop2.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let m_xm3p = @m.xop2.xm3p.msky130_fd_pr__nfet_01v8[vds] - @m.xop2.xm3p.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xm3n = @m.xop2.xm3n.msky130_fd_pr__nfet_01v8[vds] - @m.xop2.xm3n.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xm4p = @m.xop2.xm4p.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xop2.xm4p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let m_xm4n = @m.xop2.xm4n.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xop2.xm4n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let m_xm5p = @m.xop2.xm5p.msky130_fd_pr__nfet_01v8[vds] - @m.xop2.xm5p.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xm5n = @m.xop2.xm5n.msky130_fd_pr__nfet_01v8[vds] - @m.xop2.xm5n.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xm6p = @m.xop2.xm6p.msky130_fd_pr__pfet_01v8[vds] - @m.xop2.xm6p.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xm6n = @m.xop2.xm6n.msky130_fd_pr__pfet_01v8[vds] - @m.xop2.xm6n.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xm8p = @m.xop2.xm8p.msky130_fd_pr__nfet_01v8[vds] - @m.xop2.xm8p.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xm8n = @m.xop2.xm8n.msky130_fd_pr__nfet_01v8[vds] - @m.xop2.xm8n.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xm9p = @m.xop2.xm9p.msky130_fd_pr__pfet_01v8[vds] - @m.xop2.xm9p.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xm9n = @m.xop2.xm9n.msky130_fd_pr__pfet_01v8[vds] - @m.xop2.xm9n.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xmct = @m.xop2.xmct.msky130_fd_pr__nfet_01v8[vds] - @m.xop2.xmct.msky130_fd_pr__nfet_01v8[vdsat]
+let m_xmc1 = @m.xop2.xmc1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xop2.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m_xmc2 = @m.xop2.xmc2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xop2.xmc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let cmfb_pair_margin = m_xmc1
+if m_xmc2 < cmfb_pair_margin
+  let cmfb_pair_margin = m_xmc2
+end
+echo "tail_margin_v = $&m_xmt"
+echo "cmfb_pair_margin_v = $&cmfb_pair_margin"
+echo "cmfb_tail_margin_v = $&m_xmct"
+let tightest_margin = 10
+set tightest_device = none
+foreach device xmb1 xmb2 xmbp2 xmt xm1 xm2 xm3p xm3n xm4p xm4n xm5p xm5n xm6p xm6n xm8p xm8n xm9p xm9n xmct xmc1 xmc2
+  let margin = m_$device
+  if margin < tightest_margin
+    let tightest_margin = margin
+    set tightest_device = $device
+  end
+end
+echo "tightest_margin_v = $&tightest_margin"
+echo "tightest device: $tightest_device"
 
 * voltage injection, differential
 alter @vinjp[acmag] = 1
