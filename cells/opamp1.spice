@@ -53,13 +53,14 @@ xm9p VOUTP pb VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps
 xm9n VOUTN pb VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
 
 * Miller compensation
-* Cc = 1.27 pF sets 55 MHz loaded GBW at ss_hot. Rz of about 2.6 kOhm is well above 1/gm of
+* Cc = 1.27 pF sets 55 MHz loaded GBW at ss_hot. Rz of about 3.3 kOhm is well above 1/gm of
 * the output stage and puts a left-half-plane zero near the loop crossover, which buys back the phase
-* lost to the input capacitance in the integrator's feedback factor.
+* lost to the input capacitance in the integrator's feedback factor. At 2.6 kOhm the loop kept
+* 59.9 deg at ss, 105 C with the passives low.
 xccp o1p zp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xccn o1n zn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xrzp zp VOUTP VSS sky130_fd_pr__res_high_po w=1 l=7
-xrzn zn VOUTN VSS sky130_fd_pr__res_high_po w=1 l=7
+xrzp zp VOUTP VSS sky130_fd_pr__res_high_po w=1 l=9
+xrzn zn VOUTN VSS sky130_fd_pr__res_high_po w=1 l=9
 
 * CMFB sense, about 100 kOhm and 200 fF per side, the capacitors well above the error pair gate
 xrsp VOUTP cms VSS sky130_fd_pr__res_high_po w=0.35 l=100
