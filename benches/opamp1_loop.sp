@@ -80,8 +80,8 @@ let m_xmb1 = @m.xop1.xmb1.msky130_fd_pr__nfet_01v8[vds] - @m.xop1.xmb1.msky130_f
 let m_xmb2 = @m.xop1.xmb2.msky130_fd_pr__nfet_01v8[vds] - @m.xop1.xmb2.msky130_fd_pr__nfet_01v8[vdsat]
 let m_xmbp2 = @m.xop1.xmbp2.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xmbp2.msky130_fd_pr__pfet_01v8[vdsat]
 let m_xmt = @m.xop1.xmt.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xmt.msky130_fd_pr__pfet_01v8[vdsat]
-let m_xm1 = @m.xop1.xm1.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xm1.msky130_fd_pr__pfet_01v8[vdsat]
-let m_xm2 = @m.xop1.xm2.msky130_fd_pr__pfet_01v8[vds] - @m.xop1.xm2.msky130_fd_pr__pfet_01v8[vdsat]
+let m_xm1 = @m.xop1.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xop1.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let m_xm2 = @m.xop1.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xop1.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let m_xm3p = @m.xop1.xm3p.msky130_fd_pr__nfet_01v8[vds] - @m.xop1.xm3p.msky130_fd_pr__nfet_01v8[vdsat]
 let m_xm3n = @m.xop1.xm3n.msky130_fd_pr__nfet_01v8[vds] - @m.xop1.xm3n.msky130_fd_pr__nfet_01v8[vdsat]
 let m_xm4p = @m.xop1.xm4p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xop1.xm4p.msky130_fd_pr__nfet_01v8_lvt[vdsat]

@@ -17,27 +17,33 @@ xmbpc pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6
 xmbnc nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair, 50 uA each
-* Minimum L at 0.17 uA/um (weak inversion, gm/ID 15 at tt) keeps VSG low enough for a 0.7 V
-* input at ss_cold. The bulk sits on the tail node to avoid body effect.
+* Flicker noise sets the gate area: 200 um2 a side gives 2.2 uV each at the input (ss_hot, +30 uA),
+* where the 300/0.15 pair gave 4.2. A standard pfet_01v8 any longer than 0.15 needs 0.1 V more VSG
+* at ss_cold, which the tail does not have, so the pair is low-threshold, at 0.25 uA/um in weak
+* inversion. The tail keeps 0.46 V at ss_cold. The bulk sits on the tail node to avoid body effect.
 xmt tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
-xm1 foldp VINP tail tail sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
-xm2 foldn VINN tail tail sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
+xm1 foldp VINP tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58
+xm2 foldn VINN tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58
 
 * fold sinks, 52 uA fixed plus 20 uA from the CMFB
 * The CMFB range of 0 to 40 uA covers the mirror errors at every corner, and the tail losing
 * current at ss_cold with a 0.7 V input.
-* L = 8 halves their flicker noise against L = 4 (5.4 to 2.9 uV each at the input, noise at ss_hot).
-* W = 62.5 rather than 60 takes the 2 uA that the pair and top sources carry above their nominal
-* at tt, so the CMFB pair splits its tail evenly there and the output common mode sits on VOCM1.
-xm3p foldp IB VSS VSS sky130_fd_pr__nfet_01v8 w=62.5 l=8 ad=18.125 as=18.125 pd=125.58 ps=125.58
-xm3n foldn IB VSS VSS sky130_fd_pr__nfet_01v8 w=62.5 l=8 ad=18.125 as=18.125 pd=125.58 ps=125.58
+* Their flicker noise falls with gate area at a fixed W/L: 5.4 uV each at L = 4, 2.7 at L = 8 and
+* 1.7 at L = 12 (at the input, ss_hot, +30 uA). W = 93.2 rather than 90 takes the 2 uA that the
+* pair and top sources carry above their nominal at tt, so the CMFB pair splits its tail evenly
+* there and the output common mode sits on VOCM1.
+xm3p foldp IB VSS VSS sky130_fd_pr__nfet_01v8 w=93.2 l=12 ad=27.028 as=27.028 pd=186.98 ps=186.98
+xm3n foldn IB VSS VSS sky130_fd_pr__nfet_01v8 w=93.2 l=12 ad=27.028 as=27.028 pd=186.98 ps=186.98
 * CMFB sinks, copies of the CMFB diodes below
-xm4p foldp cmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm4n foldn cmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm4p foldp cmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xm4n foldn cmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
-* cascodes, 25 uA, L = 0.5 at about 2 uA/um (NMOS) and 1 uA/um (PMOS) for low capacitance at o1
-xm5p o1p nc foldp VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm5n o1n nc foldn VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* cascodes, 25 uA, NMOS at 1 uA/um and PMOS at 1 uA/um
+* The fold node is not a high impedance, so the NMOS cascodes' own flicker noise reaches the
+* output. At 12/0.5 they gave 6.6 uV each at ff_cold, so they are 24/1. The PMOS ones stay at
+* L = 0.5 for low capacitance at o1.
+xm5p o1p nc foldp VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm5n o1n nc foldn VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm6p o1p pc topp VDD sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xm6n o1n pc topn VDD sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
@@ -53,14 +59,15 @@ xm9p VOUTP pb VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps
 xm9n VOUTN pb VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
 
 * Miller compensation
-* Cc = 1.27 pF sets 55 MHz loaded GBW at ss_hot. Rz of about 3.3 kOhm is well above 1/gm of
+* Cc = 1.82 pF sets 51 MHz loaded GBW at ss_hot. Rz of about 4 kOhm is well above 1/gm of
 * the output stage and puts a left-half-plane zero near the loop crossover, which buys back the phase
-* lost to the input capacitance in the integrator's feedback factor. At 2.6 kOhm the loop kept
-* 59.9 deg at ss, 105 C with the passives low.
-xccp o1p zp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xccn o1n zn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xrzp zp VOUTP VSS sky130_fd_pr__res_high_po w=1 l=9
-xrzn zn VOUTN VSS sky130_fd_pr__res_high_po w=1 l=9
+* lost to the input capacitance in the integrator's feedback factor. The large input pair takes
+* about 8 deg more of it than the 300/0.15 pair did, and ff_hot and ss, 105 C with the passives
+* low are the tightest corners.
+xccp o1p zp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccn o1n zn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrzp zp VOUTP VSS sky130_fd_pr__res_high_po w=1 l=11
+xrzn zn VOUTN VSS sky130_fd_pr__res_high_po w=1 l=11
 
 * CMFB sense, about 100 kOhm and 200 fF per side, the capacitors well above the error pair gate
 xrsp VOUTP cms VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -77,9 +84,9 @@ xcsn VOUTN cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmct cmt pb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmc1 cmc cms cmt cmt sky130_fd_pr__pfet_01v8_lvt w=40 l=0.7 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmc2 cmd VOCM cmt cmt sky130_fd_pr__pfet_01v8_lvt w=40 l=0.7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* Low-threshold diodes at 0.8 uA/um need 0.49 V at ff_hot, where a 12/4 nfet_01v8 of the same
-* gate area (and the same cmc pole) needs 0.73 V. Their sink copies are also the quieter of the
-* two (2.8 against 3.2 uV each at the input, ss_hot at +30 uA).
-xmcd1 cmc cmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmcd2 cmd cmd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Low-threshold diodes at 0.55 uA/um need 0.49 V at ff_hot, where a 12/4 nfet_01v8 needs 0.73 V.
+* L = 3 sets the sinks' flicker noise (1.4 uV each at the input, ss_hot at +30 uA), and the three
+* gates on cmc still leave the CMFB loop 75 deg.
+xmcd1 cmc cmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmcd2 cmd cmd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
 .ends opamp1
