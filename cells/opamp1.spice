@@ -2,8 +2,7 @@
 .subckt opamp1 VINP VINN VOUTP VOUTN VOCM IB VDD VSS
 
 * bias mirrors
-* NMOS mirror units at 0.83 uA/um and L = 8 (gm/ID 8 at tt), because the fold sinks' flicker
-* noise dominates the amplifier's and falls as 1/L^2 at a fixed W/L
+* NMOS mirror units at 0.83 uA/um and L = 8 (gm/ID 8 at tt), for the fold sinks' flicker noise
 xmb0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmb1 pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmb2 pc IB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -19,7 +18,7 @@ xmbnc nc nc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=
 * input pair, 50 uA each
 * Flicker noise sets the gate area: 200 um2 a side gives 2.2 uV each at the input (ss_hot, +30 uA),
 * where the 300/0.15 pair gave 4.2. A standard pfet_01v8 any longer than 0.15 needs 0.1 V more VSG
-* at ss_cold, which the tail does not have, so the pair is low-threshold, at 0.25 uA/um in weak
+* at ss_cold, which the tail does not have, so the pair is low-threshold, at 0.125 uA/um in weak
 * inversion. The tail keeps 0.46 V at ss_cold. The bulk sits on the tail node to avoid body effect.
 xmt tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
 xm1 foldp VINP tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58
@@ -31,7 +30,8 @@ xm2 foldn VINN tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 ad=116 as=116 p
 * Their flicker noise falls with gate area at a fixed W/L: 5.4 uV each at L = 4, 2.7 at L = 8 and
 * 1.7 at L = 12 (at the input, ss_hot, +30 uA). W = 93.2 rather than 90 takes the 2 uA that the
 * pair and top sources carry above their nominal at tt, so the CMFB pair splits its tail evenly
-* there and the output common mode sits on VOCM1.
+* there and the output common mode sits on VOCM1. Their ratio to the L = 8 units moves a little
+* over the corners, which the CMFB takes up (the common mode stays within 12 mV).
 xm3p foldp IB VSS VSS sky130_fd_pr__nfet_01v8 w=93.2 l=12 ad=27.028 as=27.028 pd=186.98 ps=186.98
 xm3n foldn IB VSS VSS sky130_fd_pr__nfet_01v8 w=93.2 l=12 ad=27.028 as=27.028 pd=186.98 ps=186.98
 * CMFB sinks, copies of the CMFB diodes below
@@ -61,9 +61,9 @@ xm9n VOUTN pb VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps
 * Miller compensation
 * Cc = 1.82 pF sets 51 MHz loaded GBW at ss_hot. Rz of about 4 kOhm is well above 1/gm of
 * the output stage and puts a left-half-plane zero near the loop crossover, which buys back the phase
-* lost to the input capacitance in the integrator's feedback factor. The large input pair takes
-* about 8 deg more of it than the 300/0.15 pair did, and ff_hot and ss, 105 C with the passives
-* low are the tightest corners.
+* lost to the input capacitance in the integrator's feedback factor. With the 400/0.5 input pair
+* the 1.27 pF and 3.3 kOhm of the 300/0.15 pair left 47.5 deg. ff_hot and ss, 105 C with the
+* passives low are the tightest corners.
 xccp o1p zp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccn o1n zn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrzp zp VOUTP VSS sky130_fd_pr__res_high_po w=1 l=11
@@ -85,7 +85,7 @@ xmct cmt pb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 p
 xmc1 cmc cms cmt cmt sky130_fd_pr__pfet_01v8_lvt w=40 l=0.7 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmc2 cmd VOCM cmt cmt sky130_fd_pr__pfet_01v8_lvt w=40 l=0.7 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * Low-threshold diodes at 0.55 uA/um need 0.49 V at ff_hot, where a 12/4 nfet_01v8 needs 0.73 V.
-* L = 3 sets the sinks' flicker noise (1.4 uV each at the input, ss_hot at +30 uA), and the three
+* L = 3 sets the sinks' flicker noise (1.5 uV each at the input, ss_hot at +30 uA), and the three
 * gates on cmc still leave the CMFB loop 75 deg.
 xmcd1 cmc cmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xmcd2 cmd cmd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=3 ad=10.44 as=10.44 pd=72.58 ps=72.58
