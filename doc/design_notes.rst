@@ -249,6 +249,90 @@ Loop phase unwrapping jumped by 360 degrees.
   The continuous-phase function of ngspice wraps in places, so the loop benches use the wrapped phase
   and require a lagging phase with a single crossing.
 
+opamp1's CMFB pair went into triode when the devices were fast and hot.
+  The pair's sources sit one VSG above VOCM1, and the low-threshold pair at L = 0.35 needs only
+  0.15 V of VSG at ff_hot, where its threshold is 0.08 V. Its sources sat at 0.77 V while the 12/4
+  nfet_01v8 diode loads needed 0.71 to 0.76 V, so the pair kept 9 and 57 mV of VSD. The output
+  common mode sat 477 mV under VOCM1 with 14.6 deg of CMFB margin (`signoff sim
+  signoff/korsense.toml opamp1_loop --corner ff_hot`, schematic), and 277 mV with 20 deg at ff,
+  105 C, 1.62 V with the passives low (ff_hot_low of signoff/crossed/korsense_crossed.toml). The pair
+  is now L = 0.7, which needs 0.33 V at ff_hot and 0.73 V at ss_cold, where its tail keeps 0.15 V
+  of margin. The diodes and their sink copies are nfet_01v8_lvt, which need 0.49 V at ff_hot. The
+  pair keeps at least 0.24 V over VDSAT at every corner of both configurations, and the bench now
+  prints it as cmfb_pair_margin_v.
+
+opamp1's output common mode sat 18.6 mV under VOCM1 at tt.
+  The input pair and the top sources carried about 2 uA over their nominal, which the CMFB took
+  from its own pair, so the pair split 21.6 and 17.6 uA. The fold sinks were widened by that ratio,
+  which leaves -0.3 mV at tt and -11.6 to +10.5 mV over the five corners (opamp1_loop).
+
+The first integrator kept 59.9 deg at ss, 105 C with the passives low.
+  With low resistance the Miller zero of the 2.6 kOhm Rz sat too far above the crossover
+  (ss_hot_rclow of the crossed configuration). Rz is now about 4 kOhm, together with the larger Cc
+  of the next note. The crossed corner keeps 66.1 deg, and the Miller-cap fault (Cc at a quarter of
+  its area) still falls to 16.6 to 31.9 deg over the five corners.
+
+opamp1 gave 10.5 uV of the input noise at the code of +30 uA.
+  Its flicker noise came from small gates: the 300/0.15 input pair (4.2 uV each at ss_hot), the
+  CMFB sinks (3.2), the fold sinks (2.7), the top sources (2.6) and the 12/0.5 NMOS cascodes. The
+  cascodes gave 2.3 uV each at ss_hot but 6.6 uV each at ff_cold, because the fold node under
+  them is not a high impedance. The per-device figures come from the noise deck at +30 uA with
+  ngspice's noise summary, integrated over 1 Hz to 40 kHz on the 10 kOhm scale at 20 points a
+  decade, which reads about 5 % under the bench's own total. The margin column is the lowest
+  opamp1_pm over tt, ss_cold, ss_hot, ff_cold, ff_hot and ss_hot_rclow. We tried, in order:
+
+  ====================================================  ==============  ==============  ==========
+  opamp1 variant                                        ss_hot          ff_cold         worst loop
+                                                                                        margin
+  ====================================================  ==============  ==============  ==========
+  after the CMFB repair and Rz of 3.3 kOhm              9.3 uV          13.3 uV         66.3 deg
+  cascodes 24/1                                         8.9 uV          10.6 uV         63.4 deg
+  pfet_01v8 pair 600/0.3, cascodes 24/1                 6.3 uV          7.4 uV          39.6 deg
+  pfet_01v8_lvt pair 300/0.35, cascodes 24/1            7.0 uV          8.8 uV          62.3 deg
+  lvt pair 400/0.5, fold sinks 94/12, CMFB sinks 36/3   5.4 uV          6.7 uV          47.5 deg
+  the same with Cc 1.82 pF and Rz 4 kOhm                5.4 uV          6.7 uV          66.1 deg
+  ====================================================  ==============  ==============  ==========
+
+  The standard-threshold pair at L = 0.3 also needs 0.1 V more VSG at ss_cold, which put the tail
+  in triode there. The low-threshold pair leaves the tail 0.46 V at ss_cold. The larger pair raised
+  the GBW at ss_hot from 56 to 71 MHz and loaded the virtual ground, so Cc went from 1.27 to 1.82 pF
+  (50.5 MHz at ss_hot) and Rz from 3.3 to 4 kOhm. The last row is the landed design. The noise
+  bench's input_noise_uv went from 23.3 to 22.0 uV at ss_hot and from 24.6 to 21.7 uV at ff_cold
+  (`signoff sim signoff/korsense.toml noise --corner ss_hot,ff_cold`, schematic with the DAC array
+  extracted). The top sources (2.0 uV each at ss_hot, 2.4 at ff_cold) are now next to the pair.
+  They share their gate with the L = 1 mirrors, so they can only grow in area together with all of
+  them. A chopped first stage was not tried.
+
+opamp2's tail was starved at ss_cold.
+  opamp2's inputs sit at VOCM1, 0.64 V at ss_cold, where the standard 120/0.15 pair needs 0.81 V of
+  VSG. The tail kept 0.175 V and carried 33.2 of its 40 uA, and the GBW fell to 38 MHz (opamp2_loop
+  at ss_cold). A low-threshold pair, 120/0.35, needs 0.48 V there, and the tail now keeps 0.48 V.
+  Two mirror errors were found on the way, both worst at ss_cold because the bias devices run in
+  weak inversion. The 5 um NMOS diode has a lower threshold than its 2.5 um copies, which left xmb1
+  6 % short, so the diode is now two 2.5 um units. DIBL moved the copies by about 5 % between the
+  diodes' VDS and their own, so each bias diode now has a resistor in its drain that brings its VDS
+  into its copies' range (0.25 V for the NMOS diode, 0.5 V for the PMOS one). The tail carries
+  37.8 uA at ss_cold and 41.3 uA at tt, and the GBW is 46 MHz at ss_cold and 37 at ss_hot.
+
+opamp2's CMFB pair kept 55 mV at ss_cold.
+  The standard PMOS diode loads need 1.23 V of VSG at ss_cold. They and the top sources they feed
+  are now pfet_01v8_lvt, and the pair is nfet_01v8_lvt, because with the passives low at ss_cold
+  the standard pair left its own tail 2 mV in triode. The pair keeps at least 0.38 V over VDSAT,
+  and its tail 0.17 V, at the five corners (opamp2_loop). The output common mode still moves from
+  +29 mV at ss_cold to -28 mV at ff_hot (+34 mV at ss_cold with the passives low, crossed
+  configuration), because the tail current moves from 38 to 44 uA and the CMFB takes up the
+  difference with a pair in weak inversion.
+
+The op-amp benches' operating points became slow to find.
+  After these changes ngspice needs dynamic gmin stepping with 3,000 to 10,000 iterations for the
+  operating point of opamp2_loop at tt, ss_cold and ff_cold, against about 1,000 before, and each
+  of the bench's four analyses solves it afresh. opamp2_loop takes 51 to 55 CPU-seconds at tt and
+  ff_cold and 34 at ss_cold, against 10 before (10 at ss_hot and ff_hot), and the front-end block
+  deck of the whole-modulator benches takes 17.7 against 7.7 CPU-seconds at tt. The iteration count
+  jumps between neighbouring sizings (850 and 4,700 for fold sinks 13.2 and 13.8 um wide), and
+  neither gminsteps, source stepping nor a nodeset on the CMFB nodes brought it down at every
+  corner, so the sizing was kept and the cost is open.
+
 DAC and bias
 ------------
 
