@@ -324,14 +324,15 @@ opamp2's CMFB pair kept 55 mV at ss_cold.
   difference with a pair in weak inversion.
 
 The op-amp benches' operating points became slow to find.
-  After these changes ngspice needs dynamic gmin stepping with 3,000 to 10,000 iterations for the
-  operating point of opamp2_loop at tt, ss_cold and ff_cold, against about 1,000 before, and each
-  of the bench's four analyses solves it afresh. opamp2_loop takes 51 to 55 CPU-seconds at tt and
-  ff_cold and 34 at ss_cold, against 10 before (10 at ss_hot and ff_hot), and the front-end block
-  deck of the whole-modulator benches takes 17.7 against 7.7 CPU-seconds at tt. The iteration count
-  jumps between neighbouring sizings (850 and 4,700 for fold sinks 13.2 and 13.8 um wide), and
-  neither gminsteps, source stepping nor a nodeset on the CMFB nodes brought it down at every
-  corner, so the sizing was kept and the cost is open.
+  After these changes ngspice needs dynamic gmin stepping with 5,000 to 10,000 iterations for the
+  operating point of opamp2_loop at tt, ss_cold and ff_cold, against 1,000 to 2,800 before, and
+  each of the bench's four analyses solves it afresh. opamp2_loop takes 55 CPU-seconds at tt, 51 at
+  ff_cold and 34 at ss_cold (10 at ss_hot and ff_hot), where it took 10 at tt before, and the
+  front-end block deck of the whole-modulator benches takes 17.7 against 7.7 CPU-seconds at tt.
+  The iteration count jumps between neighbouring sizings (850 and 4,700 at tt for fold sinks 13.2
+  and 13.8 um wide). More gmin steps, source stepping, a nodeset on the CMFB nodes and an operating
+  point by transient (optran, which failed at ff_cold) each helped at some corners and not at
+  others, so the sizing was kept and the cost is open.
 
 DAC and bias
 ------------
