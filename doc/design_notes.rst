@@ -324,7 +324,7 @@ opamp2's CMFB pair kept 55 mV at ss_cold.
   difference with a pair in weak inversion.
 
 The op-amp benches' operating points became slow to find.
-  After these changes ngspice needs dynamic gmin stepping with 5,000 to 10,000 iterations for the
+  After these changes ngspice needs dynamic gmin stepping with 9,000 to 10,000 iterations for the
   operating point of opamp2_loop at tt, ss_cold and ff_cold, against 1,000 to 2,800 before, and
   each of the bench's four analyses solves it afresh. opamp2_loop takes 55 CPU-seconds at tt, 51 at
   ff_cold and 34 at ss_cold (10 at ss_hot and ff_hot), where it took 10 at tt before, and the
