@@ -20,6 +20,9 @@ STEP_SELECT = 0x1F
 WINDOW_CLOCKS = 3
 DELAY_SEARCH_S = 5e-9
 DELAY_STEP_S = 0.05e-9
+# The step's fast edges want finer steps than the spectra: at 64 steps a clock the model's V1
+# near the DAC edges was 2.2 % off at ff_cold, against 0.55 % at 256 and at 1024.
+STEPS = 256
 PRINT_STEP_S = 0.1e-9
 LEVELS = ["integrator1", "integrator2", "dac", "flash"]
 SAVE = "v(v1p) v(v1n) v(v2p) v(v2n)"
@@ -150,7 +153,9 @@ def model_step(parameters, folder):
     clocks = STEP_EDGE + WINDOW_CLOCKS + 2
     selection = [STEP_SELECT if edge == STEP_EDGE else BASE_SELECT for edge in range(clocks)]
     (folder / "select.txt").write_text("".join(f"{value:02x}\n" for value in selection))
-    run = model.run(parameters, model.Stimulus(record_points=clocks, settle_clocks=0), folder,
+    # The transistors' transient carries no noise, so neither does the model's step.
+    silent = model.without_noise(parameters)
+    run = model.run(silent, model.Stimulus(record_points=clocks, settle_clocks=0), folder, steps=STEPS,
                     select_file=folder / "select.txt", waveform_file=folder / "waveform.txt")
     data = model.read_waveform(folder / "waveform.txt")
     return data[:, 0], data[:, 1], data[:, 2], run.cpu_s

@@ -114,6 +114,14 @@ def design_parameters():
     return parameters
 
 
+def without_noise(parameters):
+    """The same parameters with the white and flicker noise off."""
+    silent = dict(parameters, noise_v_rthz=0.0)
+    for k in range(FLICKER_SECTIONS):
+        silent[f"flicker{k}_v_rthz"] = 0.0
+    return silent
+
+
 def ideal_parameters():
     """The design's resistors, capacitors, units and ladder around near-ideal op-amps.
 

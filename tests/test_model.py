@@ -622,3 +622,15 @@ def test_waveform_reader_rejects_a_bad_file(tmp_path):
         model.read_waveform(path)
     with pytest.raises(model.ModelError):
         model.read_waveform(tmp_path / "missing.txt")
+
+
+def test_without_noise_silences_white_and_flicker_only():
+    parameters = model.design_parameters()
+    parameters["noise_v_rthz"] = 90e-9
+    for k in range(model.FLICKER_SECTIONS):
+        parameters[f"flicker{k}_v_rthz"] = 50e-9 * (k + 1)
+    silent = model.without_noise(parameters)
+    assert np.all(model.noise_density_v_rthz(silent, np.array([100.0, 1e3, 1e5])) == 0)
+    assert model.noise_density_v_rthz(parameters, 1e3) > 90e-9
+    assert {name for name in parameters if silent[name] != parameters[name]} == (
+        {"noise_v_rthz"} | {f"flicker{k}_v_rthz" for k in range(model.FLICKER_SECTIONS)})

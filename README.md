@@ -26,6 +26,22 @@ folding harmonics into the band, while the DAC switches about two units a clock.
  IBIAS ──► bias bank: mirrors, VCM follower, VOCM1, VOCM2, DAC gate and cascode, sink and ladder currents
 ```
 
+## Quick start
+
+On a machine with the tools listed under Sign-off:
+
+```
+make sim      # the whole modulator on transistors at tt, about 25 CPU-minutes on one to four cores
+make check    # what CI runs: the Python tests, then signoff run on every configuration
+```
+
+`make sim` builds the logic, the DAC array's layout and the model, then runs dc_transfer at -40,
++5 and +30 uA and the -6 dBFS sine at tt through `signoff sim`, with a progress line every minute.
+It prints each row's figure (mean_code, power, model_agreement, function_tt), writes
+build/sim/sine_tt.png, and ends with `sim: every row met` or, with a non-zero exit, `sim: FAILED`
+and the rows that were missed or got no figure. `make check` takes about an hour on eight cores
+and ends with the verdict of each configuration and the pending list.
+
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on commit 4af3558 (`signoff run` of
