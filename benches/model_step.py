@@ -23,7 +23,8 @@ DELAY_STEP_S = 0.05e-9
 # The step's fast edges want finer steps than the spectra: at 64 steps a clock the model's V1
 # near the DAC edges was 2.2 % off at ff_cold, against 0.55 % at 256 and at 1024.
 STEPS = 256
-PRINT_STEP_S = 0.1e-9
+# A 0.25 ns step cap gave the same step errors within 0.01 % as 0.1 ns (tt and ff_cold) at half the CPU.
+PRINT_STEP_S = 0.25e-9
 LEVELS = ["integrator1", "integrator2", "dac", "flash"]
 SAVE = "v(v1p) v(v1n) v(v2p) v(v2n)"
 
