@@ -804,6 +804,41 @@ The DAC switches 0.7 to 0.8 ns later than the model's half clock.
   excursion, so model_step lines the delay up before it compares the waves. The excess loop delay
   of the model is therefore about 0.008 clocks short, which is not taken into the model yet.
 
+The step comparison missed at ff_cold once the op-amps changed.
+  With the new opamp1 the full sign-off run of commit ef4afaf read step_error_pct 2.47 % at
+  ff_cold against the 2 % bound (0.70 to 1.52 % at the other corners). Two things added to it. The
+  model's step ran with the corner's noise on while the transistors' transient has none, which put
+  0.2 to 0.5 % of V1's excursion on the settled wave, and at 64 steps a clock the model's V1 trailed
+  and overshot at the DAC edges, where the new opamp1's third pole and zero are fast against a
+  1.5 ns step. On the same transient, the model without noise read 2.25 %, and at 256 and at 1024
+  steps a clock 0.55 % and 0.56 % (python runs of the bench's own functions on the run's folders).
+  The step now runs the model without noise at 256 steps a clock. The spectra stay at 64 steps,
+  because the flash samples V2 only at the clock edges, where the doc's integration error holds.
+
+Fixed gmin stepping gave the block deck a false operating point at ss_cold.
+  ngspice's dynamic gmin stepping took 9,000 to 10,000 iterations to find the new op-amps'
+  operating point, and twenty fixed steps found the same point in opamp2_loop at all five corners
+  at a quarter of its CPU (the same figures to five digits). Set for every simulation of the
+  configuration, the same option put the block deck's noise run at the code of +30 uA on another
+  operating point at ss_cold: its density read 7.8 uV/Hz^0.5 against 69 nV/Hz^0.5, the model's
+  noise was a hundred times too large and model_sfdr read 35.8 dB there, while model_agreement read
+  0.51 % FS and one flash search of twenty gave no figure (clean-clone run of commit 3e30557). The
+  option now stands in opamp2_loop's deck alone, where it was checked at every corner.
+
+model_sfdr after the front end's noise was cut.
+  With opamp1's flicker devices enlarged and the gate-line reference at three times its current
+  (see Op-amps and integrators, and Noise), the worst of the ten draws and three tones reads
+  87.45 dB at tt, 88.43 at ss_cold, 87.32 at ss_hot, 86.72 at ff_cold and 86.14 at ff_hot (signoff
+  sim signoff/korsense.toml model_spectrum at the five corners, commit ef4afaf, model), where it
+  read 83.41 to 87.10 dB with the old front end and the same model. The design target of 86.5 dB
+  is missed at ff_hot by 0.36 dB in this first recorded attempt at it. ``make draws`` then
+  ran 50 further draws at each corner (commit 1d10143, the same circuits). The 10th percentile of
+  the per-draw worst tone is 87.49 dB at tt, 87.46 at ss_cold, 87.12 at ss_hot, 86.47 at ff_cold
+  and 86.51 at ff_hot, against an aim of 86 dB, with medians of 88.0 to 89.6 dB. The worst of the
+  50 draws is 85.29 dB (ss_cold) to 86.09 dB (ff_hot), so the locked 85 dB does not rest on the
+  ten seeds, while 86.5 dB worst of ten needs the remaining noise cut (the scaling of I_u and R1).
+  Each corner's 50 draws took 108 to 150 CPU-s, about 300 clocks, too many for CI.
+
 Crossed corners
 ---------------
 
@@ -831,12 +866,20 @@ noise, code of +30 uA           21.9 uV at ff_cold_rchigh           holds after 
 ==============================  ==================================  ==============================
 
 The noise miss was the bench's (see Noise) and holds since the bench's fix, at 21.9 uV. The two
-opamp1 misses are not mended yet, so each stands in signoff/pending as a crossed item.
+opamp1 misses stood in signoff/pending as crossed items until the repair below.
 opamp1's CMFB runs out of range with fast devices at 105 C on the low supply: the output common
 mode drops to 0.28 V against 0.56 V. The noise miss at ff_cold_rchigh appears only with the DAC
 frozen at code 6, and was traced to the bench's two DC servos working against each other. A first try with mismatch samples on
 every bench railed the op-amp loop and noise benches, because a broken loop leaves no DC path round
 the integrators, so only the flash and DAC benches take samples there.
+
+After the CMFB repair (see Op-amps and integrators) ``make crossed`` was run again on commit
+1d10143 (the same benches and samples). Every row holds at the four crossings but one:
+opamp1_loop reads 66.1 deg at worst (ss_hot_rclow) with a CMFB margin of 75.1 deg, opamp2_loop
+65.7 and 62.8 deg, the ladder servo 78.2 deg, the pins 0.248 to 0.871 V, the thresholds 25.5 mV at
+worst and the noise 22.8 uV at ss_hot_rclow. dac_mismatch's sigma over its two samples is 0.301 %
+at ff_cold_rchigh, against 0.3 %. Two samples cannot pin a sigma down (the row takes 30 at tt),
+so the item stands in signoff/pending until the crossed run takes more samples there.
 
 Layout
 ------

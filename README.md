@@ -101,17 +101,20 @@ R1 = 35.85 kΩ and I_u = 1.8 uA, so +50 uA reads 7.400 and -50 uA reads 0.600.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole modulator on transistors at tt: mean codes at three DC inputs, the gain error of a -6 dBFS sine, and doc/sine_tt.png; a progress line every minute |
-| `make plots` | the datasheet's plots (doc/*.png) from the bench folders of a sign-off run (PLOT_RUN, default build/signoff/korsense) |
+| `make sim` | the whole modulator on transistors at tt: mean codes, power and model agreement at three DC inputs, the gain error of a -6 dBFS sine, and build/sim/sine_tt.png; a progress line every minute; exits non-zero naming each row missed or without a figure |
+| `make plots` | the datasheet's plots (doc/*.png, the sine record too) from the bench folders of a sign-off run (PLOT_RUN, default build/signoff/korsense) |
 | `make check` | the Python tests, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make layout` | the drawn DAC unit array from its Magic script (build/layout/dac_array.gds); `make layout-png` draws doc/dac_array_layout.png |
+| `make draws` | the model's worst tone over 50 further DAC draws at each corner, with the 10th percentile (signoff/draws), outside CI; about two CPU-minutes a corner |
 | `make crossed` | each block's shortest bench at the crossings of the supply, temperature, device and passive ranges (signoff/crossed), outside CI |
 | `make loop` | the loop design table (doc/loop_table.rst) |
 | `make logic-flow` | the OES logic through the OpenROAD flow on sky130hd (build/logic_flow), then its routed timing at the slow and fast corners with a 5 % derate, and its routing and antenna violations; about 190 CPU-seconds |
 | `make model` | the real-number model of the loop in Verilator (build/model/korsense_model), run from Python with korsense.model.run; see doc/model.rst |
 | `make tables` | gm/ID and inverter delay tables of the kit's nfet_01v8 and pfet_01v8 (build/tables) |
 
-CI runs `.ci/run`, which installs the Python packages in requirements.txt and runs `make check`.
+CI runs `.ci/run`, which installs the Python packages in requirements.txt, runs `make check` and
+prints the run's CPU in whole-modulator clocks (scripts/ci_cost.py): its CPU over the median CPU a
+clock of the dc_transfer runs at tt in the same run. The budget is 8,000 clocks.
 
 ## Sign-off
 
