@@ -3,9 +3,7 @@ korsense opamp2 loop gain in the second integrator
 .include cells/integrator2.spice
 .include cells/dac.spice
 .include cells/flash.spice
-* Twenty fixed gmin steps: ngspice's dynamic stepping took 9,000 to 10,000 iterations here at
-* tt, ss_cold and ff_cold for the same operating point.
-.options sparse reltol=1e-4 gminsteps=20
+.options sparse reltol=1e-4
 .param dac_code = 4
 
 * supply, opamp2 on its own source for its current

@@ -815,15 +815,17 @@ The step comparison missed at ff_cold once the op-amps changed.
   The step now runs the model without noise at 256 steps a clock. The spectra stay at 64 steps,
   because the flash samples V2 only at the clock edges, where the doc's integration error holds.
 
-Fixed gmin stepping gave the block deck a false operating point at ss_cold.
-  ngspice's dynamic gmin stepping took 9,000 to 10,000 iterations to find the new op-amps'
-  operating point, and twenty fixed steps found the same point in opamp2_loop at all five corners
-  at a quarter of its CPU (the same figures to five digits). Set for every simulation of the
-  configuration, the same option put the block deck's noise run at the code of +30 uA on another
-  operating point at ss_cold: its density read 7.8 uV/Hz^0.5 against 69 nV/Hz^0.5, the model's
-  noise was a hundred times too large and model_sfdr read 35.8 dB there, while model_agreement read
-  0.51 % FS and one flash search of twenty gave no figure (clean-clone run of commit 3e30557). The
-  option now stands in opamp2_loop's deck alone, where it was checked at every corner.
+Fixed gmin stepping only hid a failed operating point.
+  ngspice's dynamic gmin stepping takes 9,000 to 10,000 iterations to find the new op-amps'
+  operating point in opamp2_loop at tt, ss_cold and ff_cold, and twenty fixed steps gave the same
+  figures to five digits at all five corners at a quarter of the CPU. Set for every simulation of
+  the configuration, the option failed the operating point of opamp1_loop, opamp2_loop and
+  flash_thresholds, where ngspice fell back on a transient operating point (sign-off's note), and
+  it put the block deck's noise run at the code of +30 uA on a false operating point at ss_cold:
+  its density read 7.8 uV/Hz^0.5 against 69 nV/Hz^0.5, the model's noise was a hundred times too
+  large and model_sfdr read 35.8 dB there, while model_agreement read 0.51 % FS and one flash
+  search of twenty gave no figure (clean-clone run of commit 3e30557). The option was taken out
+  everywhere, and the operating points keep their cost.
 
 model_sfdr after the front end's noise was cut.
   With opamp1's flicker devices enlarged and the gate-line reference at three times its current
