@@ -85,19 +85,18 @@ crossing by bisection) and printed beside the opamp1_loop deck's pm_deg, which t
 the same corner. The row model_pm_agreement bounds their difference at 3 degrees, the most the
 op-amp fit is allowed to miss at the crossover.
 
-Results of ``signoff sim signoff/korsense.toml model_spectrum model_step --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot`` at commit fd67efb (model, with parameters from schematic block
-runs and the extracted DAC array, against the opamp1_loop deck on the schematic):
+Results of the clean-clone sign-off run of commit 9fdbb60 (model, with parameters from schematic
+block runs and the extracted DAC array, against the opamp1_loop deck on the schematic):
 
 ========  ==========  ==========  ==========  ===============  ===============  ===============
 Corner    Model PM    Bench PM    Difference  Crossover phase  Noise fit        Crossover
           (deg)       (deg)       (deg)       error (deg)      error (dB)       (MHz)
 ========  ==========  ==========  ==========  ===============  ===============  ===============
-tt        68.80       68.95       0.15        0.20             0.35             47.3
-ss_cold   71.29       71.84       0.55        0.23             0.35             57.1
-ss_hot    72.24       72.27       0.03        0.25             0.44             38.5
-ff_cold   64.13       64.63       0.50        0.14             0.27             57.4
-ff_hot    69.96       69.41       0.56        0.12             0.35             25.8
+tt        72.89       72.92       0.03        0.23             0.25             47.7
+ss_cold   73.65       74.22       0.56        0.38             0.29             59.4
+ss_hot    73.99       73.97       0.02        0.27             0.34             39.9
+ff_cold   69.06       69.55       0.49        0.10             0.17             56.0
+ff_hot    67.53       67.20       0.33        0.14             0.24             37.1
 ========  ==========  ==========  ==========  ===============  ===============  ===============
 
 Integration
@@ -183,15 +182,17 @@ held and the DAC's selection is forced: units 0 to 3 on, and unit 4 as well for 
 the third falling edge. On transistors the front end (termination, both integrators, the DAC with
 its latches clocked, the flash with its clock low, the bias bank and the block benches' DC servos)
 runs a transient of about 560 ns from its operating point. The model takes the same selection from
-a file (+select) and writes both integrators' outputs at every step (+waveform). Both outputs are
+a file (+select) and writes both integrators' outputs at every step (+waveform). It runs without
+noise, because the transient has none, and at 256 steps a clock, because at 64 its V1 trails and
+overshoots at the DAC edges by up to 2 % of the excursion with the fitted opamp1 at ff_cold. Both outputs are
 compared over three clocks from the step, each from its value at the edge, and the bench prints
 the largest difference in percent of the transistors' largest excursion (step_v1_error_pct,
 step_v2_error_pct, and their larger, step_error_pct).
 
 The transistors' DAC switches later than the model's, which takes exactly half a clock. The bench
 finds that delay as the shift of the transistors' V1 that fits the model's best, prints it
-(step_dac_delay_ns, 0.7 ns at tt) and compares the waves with it lined up. Unaligned, the delay
-alone gives 5.6 % on V1 at tt, which would hide everything else.
+(step_dac_delay_ns, 0.6 ns at tt) and compares the waves with it lined up. Unaligned, the delay
+alone gives 5.2 % on V1 at tt, which would hide everything else.
 
 Results of the same run as the margin table above (model against the schematic front end):
 
@@ -199,16 +200,17 @@ Results of the same run as the margin table above (model against the schematic f
 Corner    DAC delay   V1 error,    V1 error   V2 error
           (ns)        unaligned
 ========  ==========  ===========  =========  =========
-tt        0.70        5.59 %       0.82 %     0.81 %
-ss_cold   0.80        10.16 %      1.52 %     1.26 %
-ss_hot    0.80        6.98 %       1.08 %     1.31 %
-ff_cold   0.60        4.88 %       0.52 %     0.53 %
-ff_hot    0.70        2.80 %       0.53 %     0.59 %
+tt        0.60        5.20 %       0.67 %     0.79 %
+ss_cold   0.75        9.26 %       1.18 %     1.20 %
+ss_hot    0.75        6.87 %       1.02 %     1.32 %
+ff_cold   0.50        4.02 %       0.56 %     0.47 %
+ff_hot    0.60        3.35 %       0.57 %     0.52 %
 ========  ==========  ===========  =========  =========
 
-The row model_step_agreement holds step_error_pct at 2 %, which leaves 0.5 % over the worst corner
-(ss_cold). The bound is set so that each of these changes of the tt model fails it, with the
-errors they gave on V1 and V2 against the same transient (tt):
+The row model_step_agreement holds step_error_pct at 2 %, which leaves 0.7 % over the worst corner
+(ss_hot, 1.32 %). The bound is set so that each of these changes of the tt model fails it, with the
+errors they gave on V1 and V2 against the tt transient of commit fd67efb, before the op-amps and
+the bias bank changed:
 
 =========================================  ==========  =========  =========
 Change of the model                        Model PM    V1 error   V2 error
@@ -269,10 +271,11 @@ vectorized). With the third pole's node and the shaped noise, a record took 0.56
 so the sections cost under a tenth of a record. At 256 steps a record takes 1.5 to 1.7 s. A clean
 build takes about 19 s of CPU (make model), and tests/test_model.py about 10 s.
 
-model_spectrum prints its CPU (cpu_s): 49.2 to 55.0 s a corner in the run of the tables above, of
-which the block runs with the trip-point search take 27 to 31 s, the opamp1_loop deck 5.5 to 8 s
-and the thirty records the rest (35.6 s at ff_cold before the changes, on a less loaded machine).
-model_step takes 48.8 to 55.4 s a corner, most of it the front-end transient (39 to 42 s).
+model_spectrum prints its CPU (cpu_s): 45.8 to 94.6 s a corner in the clean-clone run of 9fdbb60
+(49.2 to 55.0 s in the run of commit fd67efb, of which the block runs with the trip-point search
+took 27 to 31 s, the opamp1_loop deck 5.5 to 8 s and the thirty records the rest). model_step
+takes 32.1 to 61.8 s a corner in the run of 9fdbb60, 21 to 22 s of it the front-end transient at its
+0.25 ns step cap.
 
 Notes
 -----

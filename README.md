@@ -31,7 +31,7 @@ folding harmonics into the band, while the DAC switches about two units a clock.
 On a machine with the tools listed under Sign-off:
 
 ```
-make sim      # the whole modulator on transistors at tt, about 25 CPU-minutes on one to four cores
+make sim      # the whole modulator on transistors at tt, about 13 CPU-minutes
 make check    # what CI runs: the Python tests, then signoff run on every configuration
 ```
 
@@ -39,35 +39,41 @@ make check    # what CI runs: the Python tests, then signoff run on every config
 +5 and +30 uA and the -6 dBFS sine at tt through `signoff sim`, with a progress line every minute.
 It prints each row's figure (mean_code, power, model_agreement, function_tt), writes
 build/sim/sine_tt.png, and ends with `sim: every row met` or, with a non-zero exit, `sim: FAILED`
-and the rows that were missed or got no figure. `make check` takes about an hour on eight cores
-and ends with the verdict of each configuration and the pending list.
+and the rows that were missed or got no figure. `make check` took 25 minutes on eight cores
+(83 CPU-minutes) in the run below, and ends with the verdict of each configuration and the
+pending list.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 4af3558 (`signoff run` of
-signoff/korsense.toml and signoff/dac_array.toml). "Schematic" means the hand-written transistor
-netlists with estimated wire loads; "extracted" means the drawn DAC unit array, extracted by Magic,
-which every bench of the models configuration simulates in place of its schematic; "model" means
-the real-number model with parameters from block runs at the same corner (doc/model.rst).
+Every figure below comes from the clean-clone run of `.ci/run` on commit 9fdbb60 (`signoff run` of
+signoff/korsense.toml and signoff/dac_array.toml), which ended SIGNOFF PASS on both. "Schematic"
+means the hand-written transistor netlists with estimated wire loads, and "extracted" the drawn
+DAC unit array, extracted by Magic, which every bench of the models configuration simulates in
+place of its schematic. "Model" is the real-number model with parameters from block runs at the
+same corner, with noise shaped as the .noise spectrum and op-amps fitted with their zero
+(doc/model.rst). Every row runs at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot
+unless it names fewer.
 
 | Row | Limit | Result | Worst at | Bench | View | Status |
 |---|---|---|---|---|---|---|
-| mean_code, 200-cycle mean at -40, +5, +30 uA | 2 % FS | 0.44 % FS | ss_hot, -40 uA | dc_transfer | schematic, extracted array | met at every corner |
-| power | 3 mW | 1.54 mW | tt | dc_transfer | schematic, extracted array | met |
-| function_tt, -6 dBFS sine at 40 kHz | 2 % | 0.77 % | tt | sine | schematic, extracted array | met |
-| startup | 20 us | 13.1 us | ss_hot | startup | schematic, extracted array | met at every corner |
-| opamp1_gbw | 40 MHz | 56.1 MHz | ss_hot | opamp1_loop | schematic | met |
-| opamp1_pm | 60 deg | 64.6 deg | ff_cold | opamp1_loop | schematic | met |
-| opamp1_cm_pm | 45 deg | 71.7 deg | ff_cold | opamp1_loop | schematic | met |
-| opamp2_pm | 60 deg | 68.8 deg | ss_cold | opamp2_loop | schematic | met |
-| opamp2_cm_pm | 45 deg | 63.9 deg | ff_cold | opamp2_loop | schematic | met |
-| dac_unit_sigma, 30 samples | 0.3 % | 0.19 % | tt | dac_mismatch | extracted array | met |
-| threshold_mismatch, 20 samples | 31 mV | 23.3 mV | ss_cold | flash_thresholds | schematic | met |
-| input_noise, estimate from .noise | 30 uV | 23.5 uV | ss_hot, code of +30 uA | noise | schematic, extracted array | met |
-| model_sfdr, ten DAC draws, three tones | 85 dB | 85.1 dB | ff_cold | model_spectrum | model | met at every corner, by 0.1 dB |
-| model_agreement, on mean_code's means | 0.5 % FS | 0.22 % FS | tt, +30 uA | dc_transfer | model against schematic, extracted array | met at every corner |
-| model_sndr_stretch | 74 dB | 73.4 dB | ff_cold | model_spectrum | model | missed (stretch, gates nothing) |
-| model_sfdr_stretch | 92 dB | 85.1 dB | ff_cold | model_spectrum | model | missed (stretch, gates nothing) |
+| mean_code, 200-cycle mean at -40, +5, +30 uA | 2 % FS | 0.96 % FS | ff_hot, -40 uA | dc_transfer | schematic, extracted array | met at every corner |
+| power | 3 mW | 1.60 mW | tt | dc_transfer | schematic, extracted array | met |
+| function_tt, -6 dBFS sine at 40 kHz | 2 % | 0.79 % | tt | sine | schematic, extracted array | met |
+| startup | 20 us | 13.2 us | ss_hot | startup | schematic, extracted array | met at every corner |
+| opamp1_gbw | 40 MHz | 50.5 MHz | ss_hot | opamp1_loop | schematic | met |
+| opamp1_pm | 60 deg | 67.2 deg | ff_hot | opamp1_loop | schematic | met |
+| opamp1_cm_pm | 45 deg | 77.3 deg | ff_hot | opamp1_loop | schematic | met |
+| opamp2_pm | 60 deg | 66.5 deg | ss_hot | opamp2_loop | schematic | met |
+| opamp2_cm_pm | 45 deg | 62.4 deg | ff_hot | opamp2_loop | schematic | met |
+| dac_unit_sigma, 30 samples | 0.3 % | 0.163 % | tt | dac_mismatch | extracted array | met |
+| threshold_mismatch, 20 samples | 31 mV | 21.7 mV | ss_cold | flash_thresholds | schematic | met |
+| input_noise, estimate from .noise | 30 uV | 20.4 uV | ss_hot, code of +30 uA | noise | schematic, extracted array | met |
+| model_sfdr, ten DAC draws, three tones | 85 dB | 86.1 dB | ff_hot | model_spectrum | model | met at every corner |
+| model_agreement, on mean_code's means | 0.5 % FS | 0.29 % FS | ss_hot and ff_hot, -40 uA | dc_transfer | model against schematic, extracted array | met at every corner |
+| model_sndr_stretch | 74 dB | 73.9 dB | ff_hot | model_spectrum | model | missed (stretch, gates nothing) |
+| model_sfdr_stretch | 92 dB | 86.1 dB | ff_hot | model_spectrum | model | missed (stretch, gates nothing) |
+| model_pm_agreement (own row) | 3 deg | 0.56 deg | ss_cold | model_spectrum | model against schematic | met |
+| model_step_agreement (own row) | 2 % | 1.32 % | ss_hot | model_step | model against schematic, extracted array | met |
 | input_pin_low / input_pin_high (own rows) | 0.2 V / 1.2 V | 0.29 V / 0.87 V | ff_cold / ss_hot | input_range | schematic, extracted array | met |
 | ladder_servo_pm (own row) | 60 deg | 79.4 deg | ss_cold | ladder_loop | schematic | met |
 | logic_bench | 0 failures | 0 | | logic_bench | RTL | met |
@@ -79,9 +85,11 @@ the real-number model with parameters from block runs at the same corner (doc/mo
 The three planted faults of the models configuration (a Miller capacitor at a quarter of its area,
 the rotator off by one, DAC unit 3 drawn 2 % wide) and the layout fault of the array (unit 6's b half
 strapped to unit 7) were caught in the same run; the wide unit moved the model's SFDR below 85 dB.
-The run took 6,908 CPU-seconds (113 min 31 s user and 1 min 37 s system, 35 min 10 s on eight cores
-with four sign-off jobs). signoff/pending lists what stays open, with its reasons: two misses of
-opamp1 at crossed corners that `make crossed` found (doc/design_notes.rst).
+The run used 4,957 CPU-seconds (81 min 33 s user and 1 min 4 s system, 24 min 36 s on eight cores
+with four sign-off jobs), which is 9,388 whole-modulator clocks at that run's 0.528 CPU-s a clock,
+over the budget of 8,000. signoff/pending lists what stays open, with its reasons: that budget, the
+design targets of 15 uV input noise, a flicker corner under 1 kHz and 86.5 dB model SFDR, and one
+DAC sigma of two samples at a crossed corner (doc/design_notes.rst).
 
 ## Ports
 
