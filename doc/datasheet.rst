@@ -12,8 +12,9 @@ Every figure names the run that made it and its view. "Schematic" is the hand-wr
 netlist with estimated wire loads, "extracted" is the drawn DAC unit array extracted by Magic (every
 bench of the models configuration simulates it in place of its schematic), and "model" is the
 real-number SystemVerilog model with parameters from block runs at the same corner. Unless a row
-says otherwise, the figures come from the clean-clone run of ``.ci/run`` on commit 4af3558
-(``signoff run`` of signoff/korsense.toml and signoff/dac_array.toml).
+says otherwise, the figures come from the clean-clone run of ``.ci/run`` on commit 9fdbb60
+(``signoff run`` of signoff/korsense.toml and signoff/dac_array.toml, SIGNOFF PASS on both), at the
+corners tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 Ports
 -----
@@ -56,7 +57,7 @@ the 10 uA bias current. Offsets are not trimmed.
 .. image:: dc_transfer.png
 
 The plot shows the 200-clock mean codes of the transistors (extracted DAC array) and of the model
-at the three inputs and four corners of the dc_transfer bench.
+at the three inputs and five corners of the dc_transfer bench.
 
 Electrical characteristics
 --------------------------
@@ -64,22 +65,24 @@ Electrical characteristics
 ==============================  ==========  ===============  ======================  ========================================  ================
 Row                             Limit       Result           Worst at                View                                      Bench
 ==============================  ==========  ===============  ======================  ========================================  ================
-mean_code, -40, +5, +30 uA      2 % FS      0.44 % FS        ss_hot, -40 uA          schematic, extracted array                dc_transfer
-power                           3 mW        1.54 mW          tt, -40 uA              schematic, extracted array                dc_transfer
-function_tt, -6 dBFS at 40 kHz  2 %         0.77 %           tt                      schematic, extracted array                sine
-startup                         20 us       13.1 us          ss_hot                  schematic, extracted array                startup
-opamp1_gbw                      40 MHz      56.1 MHz         ss_hot                  schematic                                 opamp1_loop
-opamp1_pm                       60 deg      64.6 deg         ff_cold                 schematic                                 opamp1_loop
-opamp1_cm_pm                    45 deg      71.7 deg         ff_cold                 schematic                                 opamp1_loop
-opamp2_pm                       60 deg      68.8 deg         ss_cold                 schematic                                 opamp2_loop
-opamp2_cm_pm                    45 deg      63.9 deg         ff_cold                 schematic                                 opamp2_loop
-threshold_mismatch, 20 samples  31 mV       23.3 mV          ss_cold                 schematic                                 flash_thresholds
-dac_unit_sigma, 30 samples      0.3 %       0.19 %           tt                      extracted array                           dac_mismatch
-input_noise, estimate           30 uV       23.5 uV          ss_hot, code of +30 uA  schematic, extracted array                noise
-model_sfdr                      85 dB       85.1 dB          ff_cold                 model                                     model_spectrum
-model_agreement                 0.5 % FS    0.22 % FS        tt, +30 uA              model against schematic, extracted array  dc_transfer
-model_sndr_stretch              74 dB       73.4 dB, missed  ff_cold                 model                                     model_spectrum
-model_sfdr_stretch              92 dB       85.1 dB, missed  ff_cold                 model                                     model_spectrum
+mean_code, -40, +5, +30 uA      2 % FS      0.96 % FS        ff_hot, -40 uA          schematic, extracted array                dc_transfer
+power                           3 mW        1.60 mW          tt, -40 uA              schematic, extracted array                dc_transfer
+function_tt, -6 dBFS at 40 kHz  2 %         0.79 %           tt                      schematic, extracted array                sine
+startup                         20 us       13.2 us          ss_hot                  schematic, extracted array                startup
+opamp1_gbw                      40 MHz      50.5 MHz         ss_hot                  schematic                                 opamp1_loop
+opamp1_pm                       60 deg      67.2 deg         ff_hot                  schematic                                 opamp1_loop
+opamp1_cm_pm                    45 deg      77.3 deg         ff_hot                  schematic                                 opamp1_loop
+opamp2_pm                       60 deg      66.5 deg         ss_hot                  schematic                                 opamp2_loop
+opamp2_cm_pm                    45 deg      62.4 deg         ff_hot                  schematic                                 opamp2_loop
+threshold_mismatch, 20 samples  31 mV       21.7 mV          ss_cold                 schematic                                 flash_thresholds
+dac_unit_sigma, 30 samples      0.3 %       0.163 %          tt                      extracted array                           dac_mismatch
+input_noise, estimate           30 uV       20.4 uV          ss_hot, code of +30 uA  schematic, extracted array                noise
+model_sfdr                      85 dB       86.1 dB          ff_hot                  model                                     model_spectrum
+model_agreement                 0.5 % FS    0.29 % FS        ss_hot, -40 uA          model against schematic, extracted array  dc_transfer
+model_sndr_stretch              74 dB       73.9 dB, missed  ff_hot                  model                                     model_spectrum
+model_sfdr_stretch              92 dB       86.1 dB, missed  ff_hot                  model                                     model_spectrum
+model_pm_agreement (own row)    3 deg       0.56 deg         ss_cold                 model against schematic                   model_spectrum
+model_step_agreement (own row)  2 %         1.32 %           ss_hot                  model against schematic, extracted array  model_step
 logic_bench                     0 failures  0                                        RTL                                       logic_bench
 logic_setup_slack, 5 % derate   0 ns        7.06 ns          slow corner             routed                                    logic_flow
 logic_hold_slack, 5 % derate    0 ns        0.26 ns          fast corner             routed                                    logic_flow
@@ -92,20 +95,29 @@ unit_spread (dac_array)         0.1 %       4e-9 %           tt                 
 DRC, LVS (dac_array)            0, match    0, match                                 drawn                                     Magic, Netgen
 ==============================  ==========  ===============  ======================  ========================================  ================
 
-Every binding row of the specification holds at every corner it names. The model's SFDR holds by
-0.1 dB at ff_cold, within the scatter of ten DAC draws, and both stretch rows are missed. The three
-planted faults of the models configuration were caught in the same run, the wide DAC unit by the
-model's SFDR.
+Every binding row of the specification holds at every corner it names, and the three planted faults
+of the models configuration were caught in the same run, the wide DAC unit by the model's SFDR.
+Both stretch rows are missed.
+
+Inside the operating range, the following stand open (signoff/pending). The input noise is
+20.4 uV at ss_hot against a design target of 15 uV, its flicker corner is 1.77 kHz at ff_cold
+against a target under 1 kHz, and the model's SFDR is 86.1 dB at ff_hot against a design target of
+86.5 dB. The limits of the specification (30 uV and 85 dB) are met. Over 50 further DAC draws at
+each corner (``make draws``) the 10th percentile of the worst tone is 86.5 to 87.5 dB and the worst
+draw 85.3 dB. At the crossing of fast devices, -40 C and 1.98 V with high passives, the DAC unit
+sigma over the two samples of ``make crossed`` reads 0.301 % against 0.3 %; two samples cannot pin
+a sigma down, and the 30-sample row at tt reads 0.163 %.
 
 The noise figure is an estimate from .noise with the clocked blocks stopped, integrated from 1 Hz,
 because ngspice has no periodic noise analysis. It is the worse of two runs, the DAC frozen at mid
 code and at the code of +30 uA, because the DAC reference's noise cancels only at mid code. The
-model takes the mid-code density, spread white over the band.
+model takes the noise of the noisier code, shaped as its .noise spectrum (white plus five
+first-order sections fitted from 100 Hz to 1 MHz).
 
 .. image:: model_spectrum.png
 
 The model's output spectrum of its worst record: the lowest SFDR over ten DAC draws at 0.3 % unit
-sigma, three tones and four corners, with the mid-code noise of that corner.
+sigma, three tones and five corners, with the shaped noise of that corner.
 
 .. image:: input_noise.png
 
@@ -116,8 +128,8 @@ code, against the band of 2 % of full scale around the ideal code.
 
 .. image:: sine_tt.png
 
-The whole modulator on transistors at tt with a -6 dBFS sine at 40 kHz (``make sim``). A 16-clock
-moving average stands in for the decimation filter that follows the IP.
+The whole modulator on transistors at tt with a -6 dBFS sine at 40 kHz (the sine bench of the run,
+``make plots``). A 16-clock moving average stands in for the decimation filter that follows the IP.
 
 .. image:: dac_array_layout.png
 

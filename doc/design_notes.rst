@@ -746,10 +746,10 @@ The op-amp fit ran off at ff_hot and the model diverged.
   The first run of the fitted model at the five corners (the same command, commit 8220df1) stopped
   at ff_hot with integrator 2's nodes at NaN. opamp2 there has a notch near 300 MHz, 36 dB down,
   which no zero and two poles follow, and the unweighted fit sent its third pole to 1.7e45 Hz
-  against a zero at 700 MHz. The fit is now weighted by |T / (1 + T)| of the integrator's loop and
-  holds every frequency between 100 kHz and 3 GHz. opamp2's phase error at int2's crossover is then
+  against a zero at 700 MHz. The fit is now weighted by the magnitude of T / (1 + T) of the
+  integrator's loop and holds every frequency between 100 kHz and 3 GHz. opamp2's phase error at int2's crossover is then
   0.06 deg at ff_hot, while the unweighted error over the band stays at 11 dB and 47 deg, all of it
-  past 150 MHz. opamp1 at ff_hot has a DC gain of only 447 (its CMFB, see Crossed corners), which
+  past 150 MHz. opamp1 at ff_hot then had a DC gain of only 447 (its CMFB, see Crossed corners), which
   the model takes as it is.
 
 The model's SFDR misses at ff_cold and ff_hot with the shaped noise.
@@ -840,6 +840,9 @@ model_sfdr after the front end's noise was cut.
   50 draws is 85.29 dB (ss_cold) to 86.09 dB (ff_hot), so the locked 85 dB does not rest on the
   ten seeds, while 86.5 dB worst of ten needs the remaining noise cut (the scaling of I_u and R1).
   Each corner's 50 draws took 108 to 150 CPU-s, about 300 clocks, too many for CI.
+  With model_sfdr met at every corner, the planted wide unit is now caught at all five: it reads
+  82.67, 81.54, 81.49, 81.60 and 81.48 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot in the
+  clean-clone run of commit 9fdbb60.
 
 Crossed corners
 ---------------

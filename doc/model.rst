@@ -63,8 +63,8 @@ from 1 to 300 MHz at 20 points a decade. The fit works on the logarithm of the r
 measured gain, so a neper of magnitude and a radian of phase weigh alike, and it starts a
 Levenberg-Marquardt search from the best point of a coarse grid.
 
-Each point's error is weighted by |T / (1 + T)|, where T is the measured op-amp times the
-integrator's own feedback factor (Rz and C against the input resistor and cp). This is the share by
+Each point's error is weighted by the magnitude of T / (1 + T), where T is the measured op-amp
+times the integrator's own feedback factor (Rz and C against the input resistor and cp). This is the share by
 which an error of the op-amp reaches the integrator's output, about 1 up to the loop's crossover
 and falling past it. Unweighted, the fit of opamp2 at ff_hot chased a notch near 300 MHz, 36 dB
 down, and ran its third pole off to 1e45 Hz. Every fitted frequency is also held between 100 kHz
