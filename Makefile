@@ -68,20 +68,23 @@ test: model
 # The plot is made from whatever sine record the run left, then the target exits with signoff
 # sim's status, so a row that is unmet or has no figure fails it. A progress line comes every
 # minute and counts the four transistor records of this run only.
-SIM_OUT := build/sim
-SIM_PLOT := $(SIM_OUT)/sine_tt.png
+# signoff sim refuses an output folder that holds files of others, so its run folder sits below
+# the target's own folder, beside the log and the plot.
+SIM_DIR := build/sim
+SIM_OUT = $(SIM_DIR)/signoff
+SIM_PLOT = $(SIM_DIR)/sine_tt.png
 SIM_TITLE := whole modulator on transistors, schematic with the extracted DAC array, tt, -6 dBFS at 40 kHz (make sim)
 SIM_RECORDS = $(SIM_OUT)/spec/dc_transfer/*/codes.txt $(SIM_OUT)/spec/sine/*/codes.txt
 
 sim: rtl layout model
-	@echo "sim: dc_transfer at three DC inputs and sine, tt, four ngspice runs of 4 to 8 minutes each"
+	@echo "sim: dc_transfer at three DC inputs and sine, tt, four ngspice runs of about three CPU-minutes each"
 	@echo "sim: run folders in $(SIM_OUT)/spec"
-	@mkdir -p $(SIM_OUT)
+	@mkdir -p $(SIM_DIR)
 	@( minutes=0; while sleep 60 >/dev/null 2>&1; do minutes=$$((minutes + 1)); \
 		done_runs=$$(ls $(SIM_RECORDS) 2>/dev/null | wc -l); \
 		echo "sim: $$minutes min, $$done_runs of 4 runs done"; done ) & ticker=$$!; \
 	$(SIGNOFF) sim signoff/korsense.toml dc_transfer sine --corner tt --out $(SIM_OUT) \
-		2>&1 | tee $(SIM_OUT)/signoff.log; status=$${PIPESTATUS[0]}; \
+		2>&1 | tee $(SIM_DIR)/signoff.log; status=$${PIPESTATUS[0]}; \
 	kill $$ticker; \
 	plotted=0; if [ -f $(SIM_OUT)/spec/sine/tt/codes.txt ]; then \
 		$(PYTHON) scripts/plot_sine.py $(SIM_OUT)/spec/sine/tt/codes.txt $(SIM_PLOT) "$(SIM_TITLE)" \
@@ -89,7 +92,7 @@ sim: rtl layout model
 	else echo "sim: no sine record, no plot"; fi; \
 	if [ $$status -eq 0 ] && [ $$plotted -eq 1 ]; then echo "sim: every row met"; exit 0; fi; \
 	echo "sim: FAILED, signoff sim exit status $$status; rows missed or without a figure:"; \
-	grep '^row ' $(SIM_OUT)/signoff.log | grep -v ', met ' || echo "sim: (signoff sim printed no row line)"; \
+	grep '^row ' $(SIM_DIR)/signoff.log | grep -v ', met ' || echo "sim: (signoff sim printed no row line)"; \
 	exit 1
 
 # Datasheet plots from the bench folders of a sign-off run: the model's worst spectrum, the DC
