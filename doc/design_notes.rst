@@ -674,6 +674,27 @@ The model benches and the logic flow took the CPU over the budget again.
   2e-2 would save about 8 % of the whole-modulator CPU but moves the mean codes by one to two codes
   of 200 and needs its own accuracy check.
 
+The CPU budget is now counted in whole-modulator clocks, and the five corners do not fit it.
+  A budget in CPU-seconds judged the machine, so .ci/run now prints the run's CPU (bash's times
+  after make check) over the median cpu_s_per_clock of the dc_transfer runs at tt in the same run
+  (scripts/ci_cost.py). The clean-clone run of commit 9fdbb60 used 4,957 CPU-seconds (81 min 33 s
+  user and 1 min 4 s system, 24 min 36 s on eight cores) at 0.528 CPU-s a clock, which is 9,388
+  clocks against the budget of 8,000. Split by bench in clocks of that run: dc_transfer 4,448 (its
+  fifteen transistor runs 3,917, their block decks 530), startup 1,010, model_spectrum 593, sine
+  552, model_step 378, logic_flow 211, and 2,197 for the block benches' decks, the faults'
+  reruns (the wide unit reruns model_spectrum at five corners, about 600), the builds, the tests
+  and the array's own configuration. The run of commit 3e30557, with fixed gmin stepping (see
+  Real-number model), used 4,456 CPU-seconds, 9,924 clocks at its 0.449 CPU-s a clock, so the
+  ratio moves by about 5 % between runs. The whole-modulator runs alone take about 6,500 clocks
+  at five corners (each dc_transfer run simulates about 262 clocks from power-up), which leaves
+  about 1,500 for everything else. The fifth corner added about 2,000 clocks against the 1,100
+  planned, model_step 378 and the larger model_spectrum about 250 twice over; the block deck
+  inside every model bench grew by the second noise run and the longer AC sweeps, and the new
+  op-amps' operating points take 9,000 to 10,000 gmin iterations at some corners. The budget
+  stands in signoff/pending. The next cuts are the block deck inside dc_transfer (it measures
+  noise and fits the op-amps three times a corner for a mean code that needs neither) and the
+  operating points.
+
 Real-number model
 -----------------
 
