@@ -98,23 +98,7 @@ xflash v2p v2n flash_clk th0 th1 th2 th3 th4 th5 th6 th7 iref ocm2 vdd 0 flash
 rflash_clk flash_clk 0 1k
 
 * wire loads between blocks, as at the top level
-cw_vcm vcm 0 20f
-cw_vg1p vg1p 0 15f
-cw_vg1n vg1n 0 15f
-cw_v1p v1p 0 15f
-cw_v1n v1n 0 15f
-cw_v2p v2p 0 30f
-cw_v2n v2n 0 30f
-cw_clk clk 0 50f
-cth0 th0 0 2f
-cth1 th1 0 2f
-cth2 th2 0 2f
-cth3 th3 0 2f
-cth4 th4 0 2f
-cth5 th5 0 2f
-cth6 th6 0 2f
-cth7 th7 0 2f
-
+{blocks.WIRE_LOADS}
 .control
 set num_threads=1
 save {SAVE}

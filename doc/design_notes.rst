@@ -692,8 +692,8 @@ The CPU budget is now counted in whole-modulator clocks, and the five corners do
   inside every model bench grew by the second noise run and the longer AC sweeps, and the new
   op-amps' operating points take 9,000 to 10,000 gmin iterations at some corners. The budget
   stands in signoff/pending. The next cuts are the block deck inside dc_transfer (it measures
-  noise and fits the op-amps three times a corner for a mean code that needs neither) and the
-  operating points.
+  the noise spectrum at two codes three times a corner, for a mean code that does not depend on
+  it) and the operating points.
 
 Real-number model
 -----------------

@@ -70,6 +70,26 @@ AMP2_VECTORS = ["v(v2p)", "v(v2n)", "v(inp2)", "v(inn2)", "v(vg2p)", "v(vg2n)", 
                 "v(xrc2.zp)", "v(xrc2.zn)", "i(vinj2p)", "i(vinj2n)"]
 DC_VALUES = ([f"dc_unit{k}" for k in range(8)] + [f"dc_tap{k}" for k in range(8)]
              + ["dc_termination_v", "dc_termination_i", "dc_r1_v", "dc_r1_i", "dc_r2_v", "dc_r2_i"])
+
+# wire loads between blocks, as at the top level, for the front-end decks
+WIRE_LOADS = """\
+cw_vcm vcm 0 20f
+cw_vg1p vg1p 0 15f
+cw_vg1n vg1n 0 15f
+cw_v1p v1p 0 15f
+cw_v1n v1n 0 15f
+cw_v2p v2p 0 30f
+cw_v2n v2n 0 30f
+cw_clk clk 0 50f
+cth0 th0 0 2f
+cth1 th1 0 2f
+cth2 th2 0 2f
+cth3 th3 0 2f
+cth4 th4 0 2f
+cth5 th5 0 2f
+cth6 th6 0 2f
+cth7 th7 0 2f
+"""
 FAILURES = re.compile(r"^\s*error\b|unable to open|operating point failed|no such (vector|plot)|"
                       r"simulation\(s\) aborted|singular matrix|timestep too small", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
@@ -145,23 +165,7 @@ xflash v2p v2n clk th0 th1 th2 th3 th4 th5 th6 th7 iref ocm2 vdd 0 flash
 rclk clk 0 1k
 
 * wire loads between blocks, as at the top level
-cw_vcm vcm 0 20f
-cw_vg1p vg1p 0 15f
-cw_vg1n vg1n 0 15f
-cw_v1p v1p 0 15f
-cw_v1n v1n 0 15f
-cw_v2p v2p 0 30f
-cw_v2n v2n 0 30f
-cw_clk clk 0 50f
-cth0 th0 0 2f
-cth1 th1 0 2f
-cth2 th2 0 2f
-cth3 th3 0 2f
-cth4 th4 0 2f
-cth5 th5 0 2f
-cth6 th6 0 2f
-cth7 th7 0 2f
-
+{WIRE_LOADS}
 * termination on its own, a DC voltage across both arms and the centre open
 vrtp rtp 0 {GROUND_V + TERMINATION_V / 2}
 vrtn rtn 0 {GROUND_V - TERMINATION_V / 2}
