@@ -768,32 +768,32 @@ The op-amp fit ran off at ff_hot and the model diverged.
   at ff_hot with integrator 2's nodes at NaN. opamp2 there has a notch near 300 MHz, 36 dB down,
   which no zero and two poles follow, and the unweighted fit sent its third pole to 1.7e45 Hz
   against a zero at 700 MHz. The fit is now weighted by the magnitude of T / (1 + T) of the
-  integrator's loop and holds every frequency between 100 kHz and 3 GHz. opamp2's phase error at int2's crossover is then
-  0.06 deg at ff_hot, while the unweighted error over the band stays at 11 dB and 47 deg, all of it
-  past 150 MHz. opamp1 at ff_hot then had a DC gain of only 447 (its CMFB, see Crossed corners), which
-  the model takes as it is.
+  integrator's loop and holds every frequency between 100 kHz and 3 GHz. opamp2's phase error at
+  int2's crossover is then 0.06 deg at ff_hot, while the unweighted error over the band stays at 11
+  dB and 47 deg, all of it past 150 MHz. opamp1 at ff_hot then had a DC gain of only 447 (its CMFB,
+  see Crossed corners), which the model takes as it is.
 
 The model's SFDR misses at ff_cold and ff_hot with the shaped noise.
-  With the shaped noise and the fitted op-amps the worst of thirty records is 85.23 dB at tt,
-  87.10 dB at ss_cold, 86.04 dB at ss_hot, 84.40 dB at ff_cold and 83.41 dB at ff_hot (model, the
-  same command, the same figures at commits 4841fa7 and fd67efb). The worst SNDR is 73.27 dB at ff_cold. At tt, ss_hot, ff_cold and
-  ff_hot the worst record's largest three-bin sum is the flicker noise at 313 to 625 Hz (bins 2
-  to 4), not a tone of the DAC mismatch, as the design review found at ff_cold. The model was not
-  adjusted. The miss is the front end's flicker noise at +30 uA against the DAC's unit mismatch
-  under one-element shifting, and it stands in the pending list until the front end's noise
-  drops.
+  With the shaped noise and the fitted op-amps the worst of thirty records is 85.23 dB at tt, 87.10
+  dB at ss_cold, 86.04 dB at ss_hot, 84.40 dB at ff_cold and 83.41 dB at ff_hot (model, the same
+  command, the same figures at commits 4841fa7 and fd67efb). The worst SNDR is 73.27 dB at ff_cold.
+  At tt, ss_hot, ff_cold and ff_hot the worst record's largest three-bin sum is the flicker noise at
+  313 to 625 Hz (bins 2 to 4), not a tone of the DAC mismatch, as the design review found at
+  ff_cold. The model was not adjusted. The miss is the front end's flicker noise at +30 uA against
+  the DAC's unit mismatch under one-element shifting, and it held until the front end's noise was
+  cut (model_sfdr after the front end's noise was cut, below).
 
 The planted wide DAC unit moves the model's SFDR below 85 dB, and unbalances the loop deck.
-  With unit 3 drawn 2 % wide the worst record reads 82.33 dB at tt, 82.71 dB at ss_cold,
-  82.50 dB at ss_hot, 82.16 dB at ff_cold and 81.80 dB at ff_hot (signoff sim
-  signoff/korsense.toml model_spectrum at the five corners on a patched copy of commits 516f09b
-  and fd67efb). Without the fault the model already misses at ff_cold and ff_hot (above), so the
-  fault is shown only at tt, ss_cold and ss_hot, where model_sfdr holds without it. The opamp1_loop
-  deck, which the bench now runs for the transistors' margin, has no DC path round the integrator,
-  so the wide unit's 36 nA drives opamp1 off its operating point there, and it reads 80.6 to
-  87.4 deg at tt, ss_cold, ss_hot and ff_cold against 64.6 to 71.8 without the fault.
-  model_pm_agreement then fails at those corners under the fault as well. At ff_hot the deck's common-mode loop never crossed 0 dB under the
-  fault, and its failed measures stopped the first of these runs. The bench now runs the deck
+  With unit 3 drawn 2 % wide the worst record reads 82.33 dB at tt, 82.71 dB at ss_cold, 82.50 dB at
+  ss_hot, 82.16 dB at ff_cold and 81.80 dB at ff_hot (signoff sim signoff/korsense.toml
+  model_spectrum at the five corners on a patched copy of commits 516f09b and fd67efb). Without the
+  fault the model then missed at ff_cold and ff_hot (above), so the fault showed only at tt, ss_cold
+  and ss_hot; since the noise cut it shows at every corner. The opamp1_loop deck, which the bench
+  now runs for the transistors' margin, has no DC path round the integrator, so the wide unit's 36
+  nA drives opamp1 off its operating point there, and it reads 80.6 to 87.4 deg at tt, ss_cold,
+  ss_hot and ff_cold against 64.6 to 71.8 without the fault. model_pm_agreement then fails at those
+  corners under the fault as well. At ff_hot the deck's common-mode loop never crossed 0 dB under
+  the fault, and its failed measures stopped the first of these runs. The bench now runs the deck
   only up to its common-mode loop, whose figures it does not use.
 
 The DC transfer still agrees with the new parameter set.
