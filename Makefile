@@ -107,16 +107,18 @@ plots:
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI. The
 # crossing corners live in their own configuration, which `make check` does not run. Only the
 # threshold and unit-current benches take mismatch samples: the loop and noise benches have no DC
-# path round their integrators and rail under mismatch.
+# path round their integrators and rail under mismatch. The unit-current row is a sigma, which two
+# samples cannot pin down, so it takes the thirty of its row (about 110 CPU-s for the four corners).
 CROSSED := ff_hot_low,ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh
 CROSSED_BENCHES := opamp1_loop opamp2_loop ladder_loop input_range noise
-CROSSED_SAMPLED := dac_mismatch flash_thresholds
 
 crossed: rtl layout
 	-$(SIGNOFF) sim signoff/crossed/korsense_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) \
 		--out build/crossed
-	-$(SIGNOFF) sim signoff/crossed/korsense_crossed.toml $(CROSSED_SAMPLED) --corner $(CROSSED) \
+	-$(SIGNOFF) sim signoff/crossed/korsense_crossed.toml flash_thresholds --corner $(CROSSED) \
 		--samples 2 --out build/crossed_sampled
+	-$(SIGNOFF) sim signoff/crossed/korsense_crossed.toml dac_mismatch --corner $(CROSSED) \
+		--samples 30 --out build/crossed_dac
 
 # The model's main figure over fifty further DAC draws at each corner, outside CI: the 10th
 # percentile of the per-draw worst tone (sfdr_p10_db), so that model_sfdr does not rest on its

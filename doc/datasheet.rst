@@ -104,9 +104,9 @@ Inside the operating range, the following stand open (signoff/pending). The inpu
 against a target under 1 kHz, and the model's SFDR is 86.1 dB at ff_hot against a design target of
 86.5 dB. The limits of the specification (30 uV and 85 dB) are met. Over 50 further DAC draws at
 each corner (``make draws``) the 10th percentile of the worst tone is 86.5 to 87.5 dB and the worst
-draw 85.3 dB. At the crossing of fast devices, -40 C and 1.98 V with high passives, the DAC unit
-sigma over the two samples of ``make crossed`` reads 0.301 % against 0.3 %; two samples cannot pin
-a sigma down, and the 30-sample row at tt reads 0.163 %.
+draw 85.3 dB. At the crossings of ``make crossed`` (fast devices hot at 1.62 V, slow devices with
+low passives, fast devices cold with high passives) every row holds, the DAC unit sigma at 0.217 %
+over 30 samples at worst.
 
 The noise figure is an estimate from .noise with the clocked blocks stopped, integrated from 1 Hz,
 because ngspice has no periodic noise analysis. It is the worse of two runs, the DAC frozen at mid

@@ -905,7 +905,8 @@ opamp1_loop reads 66.1 deg at worst (ss_hot_rclow) with a CMFB margin of 75.1 de
 65.7 and 62.8 deg, the ladder servo 78.2 deg, the pins 0.248 to 0.871 V, the thresholds 25.5 mV at
 worst and the noise 22.8 uV at ss_hot_rclow. dac_mismatch's sigma over its two samples is 0.301 %
 at ff_cold_rchigh, against 0.3 %. Two samples cannot pin a sigma down (the row takes 30 at tt),
-so the item stands in signoff/pending until the crossed run takes more samples there.
+so ``make crossed`` now runs dac_mismatch with 30 samples, which gives 0.147 to 0.217 % at the
+four crossings, worst at ss_cold_rclow (commit cc55388, extracted array).
 
 Layout
 ------

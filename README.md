@@ -88,8 +88,8 @@ strapped to unit 7) were caught in the same run; the wide unit moved the model's
 The run used 4,957 CPU-seconds (81 min 33 s user and 1 min 4 s system, 24 min 36 s on eight cores
 with four sign-off jobs), which is 9,388 whole-modulator clocks at that run's 0.528 CPU-s a clock,
 over the budget of 8,000. signoff/pending lists what stays open, with its reasons: that budget, the
-design targets of 15 uV input noise, a flicker corner under 1 kHz and 86.5 dB model SFDR, and one
-DAC sigma of two samples at a crossed corner (doc/design_notes.rst).
+design targets of 15 uV input noise, a flicker corner under 1 kHz and 86.5 dB model SFDR
+(doc/design_notes.rst).
 
 ## Ports
 
