@@ -685,7 +685,10 @@ The CPU budget is now counted in whole-modulator clocks, and the five corners do
   reruns (the wide unit reruns model_spectrum at five corners, about 600), the builds, the tests
   and the array's own configuration. The run of commit 3e30557, with fixed gmin stepping (see
   Real-number model), used 4,456 CPU-seconds, 9,924 clocks at its 0.449 CPU-s a clock, so the
-  ratio moves by about 5 % between runs. The whole-modulator runs alone take about 6,500 clocks
+  ratio moves by about 5 % between runs. The clean-clone run of commit cae5ba2, which changed only
+  documents, the crossed target and the wire loads' place in the Python decks, used 5,205 CPU-seconds
+  (85 min 39 s user and 1 min 6 s system, 26 min 17 s) at 0.543 CPU-s a clock, 9,585 clocks, and
+  ended SIGNOFF PASS on both configurations with the same figures in every row. The whole-modulator runs alone take about 6,500 clocks
   at five corners (each dc_transfer run simulates about 262 clocks from power-up), which leaves
   about 1,500 for everything else. The fifth corner added about 2,000 clocks against the 1,100
   planned, model_step 378 and the larger model_spectrum about 250 twice over; the block deck
