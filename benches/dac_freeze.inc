@@ -1,4 +1,4 @@
-* Feedback DAC frozen at a code, and a DC servo for block benches
+* Feedback DAC frozen at a code, and the DC servo of the block benches
 
 * Units below dac_code steer to vg1n, the rest to vg1p, with the clock stopped low. With the clock
 * stopped each flip-flop's master latch is bistable and the operating point search drops a
@@ -21,12 +21,4 @@ rhold5 sel5 xdac.xcell5.m1 10k noisy=0
 rhold6 sel6 xdac.xcell6.m1 10k noisy=0
 rhold7 sel7 xdac.xcell7.m1 10k noisy=0
 
-* The servo stands in for the modulator loop, which sets an integrator's DC through the quantizer.
-* It acts below 1 mHz, so it leaves the band alone, and it makes no noise of its own.
-.subckt dc_servo SENSEP SENSEN DRIVEP DRIVEN transconductance=1m
-esense in 0 SENSEP SENSEN 1
-rfilter in filtered 1meg noisy=0
-cfilter filtered 0 1000
-gdrivep DRIVEP 0 filtered 0 {transconductance}
-gdriven 0 DRIVEN filtered 0 {transconductance}
-.ends dc_servo
+.include dc_servo.inc

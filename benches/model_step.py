@@ -75,13 +75,7 @@ xterm iinp iinn vcm 0 termination
 * meets a balanced front end
 xintegrator1 iinp iinn vg1p vg1n v1p v1n ocm1 ib1 vdd 0 integrator1
 xintegrator2 v1p v1n v2p v2n ocm2 ib2 vdd 0 integrator2
-.subckt dc_servo SENSEP SENSEN DRIVEP DRIVEN transconductance=1m
-esense in 0 SENSEP SENSEN 1
-rfilter in filtered 1meg noisy=0
-cfilter filtered 0 1000
-gdrivep DRIVEP 0 filtered 0 {{transconductance}}
-gdriven 0 DRIVEN filtered 0 {{transconductance}}
-.ends dc_servo
+.include {ROOT}/benches/dc_servo.inc
 xservo1 v1p v1n vg1p vg1n dc_servo transconductance=1m
 xservo2 v2p v2n xintegrator2.vg2p xintegrator2.vg2n dc_servo transconductance=100u
 
