@@ -7,7 +7,10 @@
 * The servo input is a port of the ladder so that its loop bench can break the loop there.
 XLADDER T0 T1 T2 T3 T4 T5 T6 T7 CENTRE CENTRE V2P V2N IREF VDD VSS ladder
 
-* comparators, threshold (i - 3.5) * 125 mV
+* comparators
+* Comparator i weighs V2P - V2N against Ti - T(7-i), so threshold i sits at (2i - 7)/7 of the
+* ladder span T7 - T0. The span is the ladder's bias-bank current through res_high_po and
+* follows the sheet resistance; the step is 125 mV at the design current and sheet resistance.
 XCMP0 V2P V2N T0 T7 CLK TH0 THB0 VDD VSS comparator
 XCMP1 V2P V2N T1 T6 CLK TH1 THB1 VDD VSS comparator
 XCMP2 V2P V2N T2 T5 CLK TH2 THB2 VDD VSS comparator

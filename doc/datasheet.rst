@@ -95,6 +95,10 @@ unit_spread (dac_array)         0.1 %       4e-9 %           tt                 
 DRC, LVS (dac_array)            0, match    0, match                                 drawn                                     Magic, Netgen
 ==============================  ==========  ===============  ======================  ========================================  ================
 
+threshold_mismatch is each comparator's trip point against its ideal fraction (2i - 7)/7 of the
+ladder's own span T7 - T0 at the same corner, with CLK from a 100 ps edge through 50 Ω. The span
+follows the res_high_po sheet resistance, and the trip points depend on what drives CLK.
+
 Every binding row of the specification holds at every corner it names, and the three planted faults
 of the models configuration were caught in the same run, the wide DAC unit by the model's SFDR.
 Both stretch rows are missed.

@@ -66,7 +66,7 @@ unless it names fewer.
 | opamp2_pm | 60 deg | 66.5 deg | ss_hot | opamp2_loop | schematic | met |
 | opamp2_cm_pm | 45 deg | 62.4 deg | ff_hot | opamp2_loop | schematic | met |
 | dac_unit_sigma, 30 samples | 0.3 % | 0.163 % | tt | dac_mismatch | extracted array | met |
-| threshold_mismatch, 20 samples | 31 mV | 21.7 mV | ss_cold | flash_thresholds | schematic | met |
+| threshold_mismatch, 20 samples, against the ladder's own span, CLK a 100 ps edge through 50 Ω | 31 mV | 21.7 mV | ss_cold | flash_thresholds | schematic | met |
 | input_noise, estimate from .noise | 30 uV | 20.4 uV | ss_hot, code of +30 uA | noise | schematic, extracted array | met |
 | model_sfdr, ten DAC draws, three tones | 85 dB | 86.1 dB | ff_hot | model_spectrum | model | met at every corner |
 | model_agreement, on mean_code's means | 0.5 % FS | 0.29 % FS | ss_hot and ff_hot, -40 uA | dc_transfer | model against schematic, extracted array | met at every corner |
